@@ -1,0 +1,62 @@
+* NOVIF resonator loop
+
+.subckt novif_loop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0
+
+* lossy integrator A1 (bandpass output)
+xa1 vdd vss vcm s1 a1o ib1 en enb novif_opamp
+* 9k on chip with the 1k source sets K = w0
+xrk in s1 vss sky130_fd_pr__res_high_po w=1.41 l=37.87
+* R_Q = 14 unit segments of 10k, so Q = 14 rests on a ratio of identical units
+xrq1 out q1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq4 q3 q4 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq5 q4 q5 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq6 q5 q6 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq7 q6 q7 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq8 q7 q8 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq9 q8 q9 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq10 q9 q10 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq11 q10 q11 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq14 q13 s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* C1, trimmed
+xc1 out s1 vss t4 t3 t2 t1 t0 novif_trim
+* R_O1 closes the resonator from lp
+xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+* non-inverting integrator A2, summing at its + input
+xa2 vdd vss s2 vcm lp ib2 en enb novif_opamp
+xro2 out s2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* C2, trimmed, returned from A3 so that A3's lag becomes lead in this loop
+xc2 x3c s2 vss t4 t3 t2 t1 t0 novif_trim
+
+* unity inverter A3
+xa3 vdd vss vcm s3 x3 ib3 en enb novif_opamp
+xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* C_a and C_f hold the inverter's feedback factor at 1/2 against the capacitance of s3
+xca lp s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf x3f s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2 at the
+* typical code (1/beta3 = 1/beta1 + 1/beta2), so the compensation still cancels. It carries only the
+* error voltage of s3 into vcm.
+xr3 s3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=96.5
+
+* load dummies
+* A3 drives C2 into a virtual ground, so A1 and A2 each drive an equal bank on the same code. Their switches
+* return to vss, which is an AC ground like s2 and keeps signal current out of vcm.
+xd1 out vss vss t4 t3 t2 t1 t0 novif_trim
+xd2 lp vss vss t4 t3 t2 t1 t0 novif_trim
+
+* estimated wire loads
+* These stand for routing until the loop is drawn, and leave with its extraction.
+cw_s1 s1 vss 15f
+cw_s2 s2 vss 15f
+cw_s3 s3 vss 15f
+cw_out a1o vss 30f
+cw_lp lp vss 30f
+cw_x3 x3 vss 30f
+
+.ends novif_loop

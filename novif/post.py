@@ -1,0 +1,93 @@
+# Figures from the deck benches' tables
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from novif import measure
+from novif.measure import MeasureError
+
+TONE_HZ = 5e6
+
+# breaks of the stb bench: driver side, load side, probe, lowest frequency of the crossing read
+# The loops that enclose the resonator also cross 0 dB near f0, which no code takes above 8.2 MHz at a
+# locked corner, so their margins are read above 20 MHz. The follower's loop crosses near 0.5 MHz.
+BREAKS = {
+    "a1": ("v(a1o)", "v(out)", "i(va1)", 20e6),
+    "a3": ("v(x3)", "v(x3f)", "i(va3)", 20e6),
+    "loop": ("v(x3)", "v(x3c)", "i(vloop)", 20e6),
+    "buffer": ("v(vfo)", "v(vcm)", "i(vbuffer)", 0.0),
+}
+# trim codes that the stb bench runs
+STB_CODES = (0, 31)
+
+
+def response(folder):
+    """f0, Q and peak gain of the AC sweep in ac.txt."""
+    path = folder / "ac.txt"
+    header, data = measure.read_table(path, until=12e6)
+    return measure.bandpass(data[:, 0], measure.column(header, data, "v(out)", path))
+
+
+def ac(folder):
+    centre, q, gain_db = response(folder)
+    print(f"f0_mhz = {centre / 1e6:.4f}")
+    print(f"q = {q:.3f}")
+    print(f"gain_db = {gain_db:.3f}")
+
+
+def tone(folder):
+    path = folder / "tone.txt"
+    header, data = measure.read_table(path, until=12e-6)
+    output, thd = measure.tone(data[:, 0], measure.column(header, data, "v(out)", path), TONE_HZ)
+    source, _ = measure.tone(data[:, 0], measure.column(header, data, "vin", path), TONE_HZ)
+    print(f"out_mvpp = {2e3 * output:.2f}")
+    print(f"gain_db = {20 * math.log10(output / source):.3f}")
+    print(f"thd_pct = {thd:.4f}")
+
+
+def margin(folder, name, code):
+    """Phase margin, crossing frequency and crossing count of one break at one code."""
+    driver, load, probe, above = BREAKS[name]
+    path = folder / f"stb_{name}_{code}_v.txt"
+    header, data = measure.read_table(path, until=3e9)
+    voltage_ratio = -measure.column(header, data, driver, path) / measure.column(header, data, load, path)
+    path = folder / f"stb_{name}_{code}_i.txt"
+    header, currents = measure.read_table(path, until=3e9)
+    if currents.shape[0] != data.shape[0] or (currents[:, 0] != data[:, 0]).any():
+        raise MeasureError(f"{path}: not the frequencies of the voltage run")
+    current = measure.column(header, currents, probe, path)
+    ratio = measure.return_ratio(voltage_ratio, current / (1 - current))
+    return measure.phase_margin(data[:, 0], ratio, above)
+
+
+def worst(margins):
+    """The code with the smallest margin, from {code: (margin, crossing, count)}."""
+    return min(margins.items(), key=lambda item: item[1][0])
+
+
+def stb(folder):
+    for name in BREAKS:
+        code, (phase, crossing, count) = worst({code: margin(folder, name, code) for code in STB_CODES})
+        print(f"pm_{name}_deg = {phase:.2f}")
+        print(f"f_{name}_mhz = {crossing / 1e6:.3f}")
+        print(f"crossings_{name} = {count}")
+        print(f"code_{name} = {code}")
+
+
+def main(argv):
+    benches = {"ac": ac, "tone": tone, "stb": stb}
+    if len(argv) != 2 or argv[1] not in benches:
+        sys.exit(f"usage: python3 -m novif.post {'|'.join(benches)}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set: the post script reads the run's folder")
+    try:
+        benches[argv[1]](Path(folder))
+    except MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

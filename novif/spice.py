@@ -1,0 +1,58 @@
+# ngspice runs for the command benches
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from novif.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|Unable to open|Undefined parameter|could not find a valid modelname", re.M)
+
+
+def typical_code():
+    """The code that the filter starts from before any trim."""
+    found = re.search(r"(?m)^\.param\s+code\s*=\s*(\d+)", (BENCHES / "typical.inc").read_text())
+    if not found:
+        raise MeasureError(f"{BENCHES / 'typical.inc'}: no .param code")
+    return int(found[1])
+
+
+def deck_at_code(name, code):
+    """A bench deck with the trim code set and its includes made absolute."""
+    path = BENCHES / name
+    lines = path.read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        include = re.match(r"\.include\s+(\S+)", line)
+        if include and include[1] == "typical.inc":
+            body.append(f".param code={code}")
+        elif include:
+            body.append(f".include {(path.parent / include[1]).resolve()}")
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    return "\n".join(body)
+
+
+def run(body, folder, title):
+    """Run a deck body with the corner's models and the cells under test, in its own folder."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and the cells")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+
+    # one thread for each run, as every bench
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failure = FAILURE.search(log)
+    if done.returncode or failure:
+        reason = failure[0] if failure else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed in {folder}: {reason}")
+    return log

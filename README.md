@@ -1,0 +1,115 @@
+# NOVIF
+
+NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF receiver on SKY130. It is a single-ended Tow-Thomas bandpass biquad with f0 = 5 MHz, Q = 14 and a gain of 14 (22.9 dB) at f0, taken from the open-circuit voltage of a 1 kOhm source. Åkerberg-Mossberg compensation puts the inverting amplifier A3 inside the feedback path of the lossless integrator A2, so the lag of A3 becomes a lead that cancels the excess phase of the loop to first order. The cancellation tracks the unity-gain frequency of the op-amps over process and temperature, so Q holds without predistortion of R_Q. It rests on matched amplifiers, so all three are one cell under equal loads.
+
+```
+               R_Q = 14 x 10k
+             +-----/\/\/\------+
+             |      C1         |
+             +------||---------+
+             |                 |
+ in --R_K ---+-- s1 --(- A1)---+-- out --R_O2--+-- s2 --(+ A2)---+-- lp --R_a||C_a--+-- s3 --(- A3)---+-- x3
+  (9k + 1k   |     vcm --(+)                   |    vcm --(-)     |                   |    vcm --(+)     |
+   source)   |                                 |                  |                   +--R_f||C_f--------+
+             +--------------R_O1---------------|------------------+                   +--R_3-- vcm       |
+                                               +-------------------- C2 ---------------------------------+
+
+ novif_bias: beta multiplier, 10 uA --> ib1, ib2, ib3 (op-amps), ib4 (follower)
+ novif_vref: divider, RC filter, follower, 20 pF --> vcm
+ en --> enable buffer --> every power-down switch
+ trim4..trim0 --> buffers --> C1, C2 and the two load dummies
+```
+
+A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with a 5-bit binary trim on the summing-node side. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3. R_3 raises the noise gain of A3 by what the trim switches and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced.
+
+## Results
+
+Every figure below is from the schematic (transistor-level netlists with junction areas and estimated wire loads), made by `signoff run signoff/novif.toml` in `make test`, the run that CI repeats. The trim and wake benches search the code at each corner, and the other benches run at the typical code 12. The layout is not drawn yet, so the rows that the specification states on the extracted loop are still judged on the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 after trim (MHz) | 4.85 to 5.15 | 4.988 (code 12) | 4.910 (code 0) | 5.031 (code 30) |
+| f0 error before / after trim (%) | | -0.24 / -0.24 | -21.5 / -1.81 | +30.8 / +0.61 |
+| Q after trim | 11.5 to 17 | 14.14 | 12.72 | 15.24 |
+| Q at typical | 13 to 15 | 14.14 | | |
+| Q over 30 mismatch samples | 11.5 to 17 | 12.47 to 16.76 | | |
+| Gain of the 5 MHz tone (dB) | 21.9 to 23.9 | 22.82 | | |
+| Gain after trim and wake-up (dB) | 19.5 to 25 | 22.84 | 21.05 | 23.33 |
+| Wake-up to within 1 dB (us) | at most 10 | 3.2 | 2.8 | 0.4 |
+| Bias current after a 0 V ramp (uA) | at least 4 | 10.0 | 7.32 | 13.5 |
+| Phase margin, A1 (deg) | at least 55 | 91.8 at 123 MHz | 99.2 at 105 MHz | 85.6 at 136 MHz |
+| Phase margin, A3 own loop (deg) | at least 55 | 75.5 at 294 MHz | 80.3 at 293 MHz | 88.8 at 266 MHz |
+| Phase margin, integrator-inverter loop (deg) | at least 45 | 66.8 at 53.9 MHz | 71.2 at 41.9 MHz | 59.2 at 68.2 MHz |
+| Phase margin, follower (deg) | at least 55 | 88.2 at 0.48 MHz | 88.4 at 0.41 MHz | 88.0 at 0.58 MHz |
+| Supply current (mA) | at most 7 | 4.47 | | |
+| Power-down current (uA) | at most 2 | | | 0.99 |
+| Input-referred noise at 5 MHz (nV/rtHz) | at most 40 | 38.4 | | |
+| THD at 400 mVpp (%, stretch) | below 1 | 0.50 | | |
+| Trim span (%) | at least 25 | 26.07 | 26.06 | 26.10 |
+| Largest trim step (%) | at most 1.7 | 1.682 | 1.682 | 1.685 |
+| Largest w0 Ron C of a bit (mrad) | at most 5 | | 3.83 | |
+| Model Q against transistors (%) | -10 to 10 | not built | | |
+
+Each margin is the smaller of the two ends of the trim range (codes 0 and 31), read at the last falling 0 dB crossing above 20 MHz, and each of the three resonator loops has one falling crossing there. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, gives these figures in `make opamp` on the schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A0 (dB) | 70.9 | 71.0 | 69.2 |
+| Unity-gain frequency (MHz) | 211 | 195 | 204 |
+| Margin as a follower (deg) | 73.9 | 83.0 | 70.9 |
+| Lag beyond 90 degrees at 5 MHz (deg) | 1.32 | 0.26 | 1.85 |
+| Supply current (mA) | 1.46 | 1.12 | 1.92 |
+
+No bench measures the zero, the second pole and the pole of Rz against the plan's 1.0, 2.5 and 8 GBW yet. That waits for the op-amp fit of the model and is listed in `signoff/pending`.
+
+![Response after trim at the three corners](doc/trimmed_response.png)
+
+![Return ratio of the integrator-inverter loop](doc/loop_return_ratio.png)
+
+Both plots are drawn by `doc/plot.py` from the trim and stb benches on the schematic (`make plots`, which needs matplotlib). The second shows the return ratio of the integrator-inverter loop at code 31, where its margin is smallest. It rises through 0 dB near f0, where the resonator sits inside the loop, and falls through 0 dB again between 42 and 68 MHz.
+
+## Using it
+
+You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+```
+make typ     # AC sweep and 5 MHz tone at typical: f0, Q, peak gain, tone gain and THD
+make test    # unit tests, then signoff run on every configuration in signoff/
+```
+
+| Target | What it runs |
+|---|---|
+| `make typ` | the ac and tone benches at tt |
+| `make corners` | ac, tone and the trim search at tt, ss_cold and ff_hot |
+| `make mc` | the ac bench over 30 fixed-seed mismatch samples at tt |
+| `make trim CORNER=ss` | the trim search at one corner (tt, ss or ff), printing the f0 error before and after |
+| `make opamp` | the op-amp in A3's load at the three corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
+| `make plots` | the two plots in `doc/` |
+| `make test` | the measurement tests, then `signoff run` on each configuration |
+
+The results of each target are in `build/`, one folder per target, with each run's deck and log.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | active high, CMOS levels; low powers everything down |
+| trim4 to trim0 | input | capacitor trim code, trim4 the MSB; a higher code lowers f0 by about 0.84% a step |
+| in | input | signal input, driven from 1 kOhm nominal |
+| out | output | bandpass output, at vcm, for a load of 10 kOhm and 0.5 pF |
+| lp | output | lowpass output of A2 |
+| vcm | output | mid-rail reference, for gates only |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it |
+| `benches/` | ngspice decks of the benches, and their shared fixture |
+| `novif/` | measurement code (numpy), the post scripts and the two command benches (trim, wake) |
+| `tests/` | tests of the measurement code, their hand-written input cases, and the planted faults |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `doc/` | the design review table and the record of design failures |
