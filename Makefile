@@ -8,37 +8,41 @@ SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 PYTHON ?= python3
 
-.PHONY: typ corners mc trim opamp plots test unit signoff clean
+.PHONY: deps typ corners mc trim opamp plots test unit signoff clean
+
+# Python packages that the measurements and their tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # whole filter at typical: f0, Q, peak gain and the 5 MHz tone
-typ:
+typ: deps
 	signoff sim $(CONFIG) ac tone --corner tt -j $(CORES) --out build/typ
 
 # the same, with the trim search, at the three locked corners
-corners:
+corners: deps
 	signoff sim $(CONFIG) ac tone trim --corner tt,ss_cold,ff_hot -j $(CORES) --out build/corners
 
 # 30 fixed-seed mismatch samples at typical
-mc:
+mc: deps
 	signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(CORES) --out build/mc
 
 # trim search at one corner: make trim CORNER=tt|ss|ff
-trim:
+trim: deps
 	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 2; }
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER_$(CORNER)) -j $(CORES) --out build/trim-$(CORNER)
 
 # op-amp open loop in its in-circuit load at the three corners: A0, unity-gain frequency, margin, current
-opamp:
+opamp: deps
 	signoff sim $(CONFIG) opamp --corner tt,ss_cold,ff_hot -j $(CORES) --out build/opamp
 
 # PNG plots in doc/ from the trim and stability benches at the three corners (needs matplotlib)
-plots:
+plots: deps
 	signoff sim $(CONFIG) trim stb --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plot.py build/plots
 
 test: unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole

@@ -20,7 +20,7 @@ NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF
  trim4..trim0 --> buffers --> C1, C2 and the two load dummies
 ```
 
-A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with a 5-bit binary trim on the summing-node side. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3. R_3 raises the noise gain of A3 by what the trim switches and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced.
+A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with a 5-bit binary trim on the summing-node side. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3. R_3 raises the noise gain of A3 by what the trim switches and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. The estimated wire loads on the six signal nodes of the loop are plain capacitors, because they stand for routing rather than for a device, and they leave when the loop is drawn and extracted.
 
 ## Results
 
@@ -72,7 +72,7 @@ Both plots are drawn by `doc/plot.py` from the trim and stb benches on the schem
 
 ## Using it
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (`make deps` installs both; scipy is not needed yet), and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make typ     # AC sweep and 5 MHz tone at typical: f0, Q, peak gain, tone gain and THD
