@@ -20,6 +20,8 @@ xls2 s2 s2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps
 xls3 s3 s3 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xls4 s4 s4 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* integrate with gear, because trapezoidal steps ring in the mirror currents after the fast ramp
+.option method=gear
 .tran 50n 120u uic
 .meas tran i_fast find i(vmf) at=120u
 .meas tran i_slow find i(vms) at=120u

@@ -10,6 +10,9 @@ vin src mid dc 0
 rsrc src in 1k
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
+* integrate with gear, because trapezoidal steps ring by about 10 uA in the supply current once the
+* large capacitors float in power-down, which the averages below would then read
+.option method=gear
 .tran 10n 40u
 .meas tran idd_avg avg i(vsup) from=3u to=5u
 .meas tran ipd_avg avg i(vsup) from=35u to=40u

@@ -20,7 +20,7 @@ The plan was reviewed before any design work, by reading and arithmetic on small
    * - 2
      - Return ratios that enclose the Q = 14 resonator cross 0 dB near f0 with a few degrees, so a first-crossing measure fails pm_a3 and pm_loop on a stable circuit.
      - serious
-     - The margin is read at the last falling crossing above a frequency well clear of f0, and the bench prints that crossing's frequency and the count of crossings above it. The plan put that frequency at 50 MHz. At ss_cold the integrator-inverter loop crosses at 41.9 MHz, so the bench reads above 20 MHz, which is still twice the highest f0 that any code gives at a locked corner (8.18 MHz at ff_hot, code 0, from the ac deck run at that code outside CI).
+     - The margin is read at the last falling crossing above a frequency well clear of f0, and the bench prints that crossing's frequency and the count of crossings above it. The plan put that frequency at 50 MHz. At ss_cold the integrator-inverter loop crosses at 41.9 MHz, so the bench reads above 20 MHz, which is still twice the highest f0 that any code gives at a locked corner (8.18 MHz at ff_hot, code 0, from ``signoff sim signoff/novif.toml ac --corner ff_hot --at code=0``).
      - ``test_margin_skips_the_resonator_dip``, ``test_margin_last_of_several_crossings`` (worse margin last and first), ``test_margin_negative_for_an_unstable_loop`` and ``test_margin_without_a_crossing_above`` in ``tests/test_measure.py``; stb bench in ``signoff run``.
    * - 3
      - The integrator-inverter loop misses 45 degrees with a zero at 1.5 GBW, most of all at ff_hot, where the MIM Cc shrinks and GBW rises while the second pole does not.

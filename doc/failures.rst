@@ -38,3 +38,8 @@ Loop crossing below 50 MHz at ss_cold
 -------------------------------------
 
 The stability bench first read each resonator loop above 50 MHz, as planned. At ss_cold the integrator-inverter loop crosses 0 dB at 41.9 MHz, so the bench found no crossing there and failed. The bench now reads above 20 MHz, which still skips the crossings near f0 at every code and corner.
+
+Ringing in the supply and start-up benches
+------------------------------------------
+
+With ngspice's default trapezoidal integration, the supply current rang by about 10 uA once the large capacitors floated in power-down, and the mirror currents of the start-up bench rang by about 0.5 uA for 60 us after the fast ramp. Both benches read averages or end values, which such ringing can move. Both now integrate with gear, which leaves clean waveforms. The figures stayed the same, 0.99 uA in power-down at ff_hot and 7.32 uA after the ramp at ss_cold.

@@ -1,11 +1,9 @@
 # Figures from the deck benches' tables
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from novif import measure
+from novif import measure, spice
 from novif.measure import MeasureError
 
 TONE_HZ = 5e6
@@ -80,11 +78,8 @@ def main(argv):
     benches = {"ac": ac, "tone": tone, "stb": stb}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m novif.post {'|'.join(benches)}")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set: the post script reads the run's folder")
     try:
-        benches[argv[1]](Path(folder))
+        benches[argv[1]](spice.run_folder())
     except MeasureError as error:
         sys.exit(f"{argv[1]}: {error}")
 

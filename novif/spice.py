@@ -13,6 +13,14 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small
                      r"no such vector|Unable to open|Undefined parameter|could not find a valid modelname", re.M)
 
 
+def run_folder():
+    """The folder of this run, which signoff names in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: the bench works in the run's folder")
+    return Path(folder)
+
+
 def typical_code():
     """The code that the filter starts from before any trim."""
     found = re.search(r"(?m)^\.param\s+code\s*=\s*(\d+)", (BENCHES / "typical.inc").read_text())

@@ -1,6 +1,5 @@
 # Trim search bench
 
-import os
 import sys
 from pathlib import Path
 
@@ -40,11 +39,8 @@ def search(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set: the bench works in the run's folder")
     try:
-        code, before, after = search(folder)
+        code, before, after = search(spice.run_folder())
     except MeasureError as error:
         sys.exit(f"trim: {error}")
     print(f"code = {code}")

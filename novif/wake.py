@@ -1,9 +1,7 @@
 # Wake-up bench
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from novif import measure, spice, trim
 from novif.measure import MeasureError
@@ -14,10 +12,7 @@ RUN_S = 16e-6
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set: the bench works in the run's folder")
-    folder = Path(folder)
+    folder = spice.run_folder()
     try:
         code, _, after = trim.search(folder / "trim")
         print(f"trimmed to code {code}, f0 {after[0] / 1e6:.4f} MHz", flush=True)

@@ -97,7 +97,7 @@ The results of each target are in `build/`, one folder per target, with each run
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | active high, CMOS levels; low powers everything down |
-| trim4 to trim0 | input | capacitor trim code, trim4 the MSB; a higher code lowers f0 by about 0.84% a step |
+| trim4 to trim0 | input | capacitor trim code, trim4 the MSB; each step adds 1.68% of the mid-scale capacitance, so a higher code lowers f0 |
 | in | input | signal input, driven from 1 kOhm nominal |
 | out | output | bandpass output, at vcm, for a load of 10 kOhm and 0.5 pF |
 | lp | output | lowpass output of A2 |
