@@ -4,7 +4,7 @@ NOVIF trim capacitor bank
 * Hold sum at vcm as an ideal virtual ground
 vtop top 0 dc {vdd/2} ac 1
 vsum sum 0 {vdd/2}
-xtrim top sum 0 t4 t3 t2 t1 t0 novif_trim
+xtrim top sum 0 t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 
 * Drive the trim pins through 1 kOhm
 vdrive4 drive4 0 0
@@ -17,6 +17,18 @@ rdrive3 drive3 t3 1k
 rdrive2 drive2 t2 1k
 rdrive1 drive1 t1 1k
 rdrive0 drive0 t0 1k
+
+* Drive the inverted pins that gate the off-plate ties
+vdrive4b drive4b 0 {vdd}
+vdrive3b drive3b 0 {vdd}
+vdrive2b drive2b 0 {vdd}
+vdrive1b drive1b 0 {vdd}
+vdrive0b drive0b 0 {vdd}
+rdrive4b drive4b t4b 1k
+rdrive3b drive3b t3b 1k
+rdrive2b drive2b t2b 1k
+rdrive1b drive1b t1b 1k
+rdrive0b drive0b t0b 1k
 
 .control
 let frequency0 = 5e6
@@ -32,10 +44,15 @@ let code = 0
 while code < 32
   echo "bank: code $&code"
   alter vdrive4 dc = supply*(floor(code/16) % 2)
+  alter vdrive4b dc = supply*(1 - (floor(code/16) % 2))
   alter vdrive3 dc = supply*(floor(code/8) % 2)
+  alter vdrive3b dc = supply*(1 - (floor(code/8) % 2))
   alter vdrive2 dc = supply*(floor(code/4) % 2)
+  alter vdrive2b dc = supply*(1 - (floor(code/4) % 2))
   alter vdrive1 dc = supply*(floor(code/2) % 2)
+  alter vdrive1b dc = supply*(1 - (floor(code/2) % 2))
   alter vdrive0 dc = supply*(code % 2)
+  alter vdrive0b dc = supply*(1 - (code % 2))
   set before = "$curplot"
   ac lin 1 $&frequency0 $&frequency0
 

@@ -1,6 +1,6 @@
 * NOVIF resonator loop
 
-.subckt novif_loop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0
+.subckt novif_loop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
 
 * lossy integrator A1 (bandpass output)
 xa1 vdd vss vcm s1 a1o ib1 en enb novif_opamp
@@ -22,7 +22,7 @@ xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrq14 q13 s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * C1, trimmed
-xc1 out s1 vss t4 t3 t2 t1 t0 novif_trim
+xc1 out s1 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 * R_O1 closes the resonator from lp
 xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 
@@ -30,25 +30,38 @@ xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xa2 vdd vss s2 vcm lp ib2 en enb novif_opamp
 xro2 out s2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * C2, trimmed, returned from A3 so that A3's lag becomes lead in this loop
-xc2 x3c s2 vss t4 t3 t2 t1 t0 novif_trim
+xc2 x3c s2 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 
 * unity inverter A3
 xa3 vdd vss vcm s3 x3 ib3 en enb novif_opamp
 xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * C_a and C_f hold the inverter's feedback factor at 1/2 against the capacitance of s3
+* bottom plates on lp and x3f, the low-impedance sides
 xca lp s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf x3f s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2 at the
-* typical code (1/beta3 = 1/beta1 + 1/beta2), so the compensation still cancels. It carries only the
-* error voltage of s3 into vcm.
-xr3 s3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=96.5
+
+* balance of the compensation
+* R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2
+* (1/beta3 = 1/beta1 + 1/beta2). That capacitance grows with the code, so legs switched by the
+* three upper bits add conductance in step with it. Every leg returns to r3n, which C_3 holds at
+* AC ground and which carries no DC current, so vcm sees no load when A3 is off.
+xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=126
+xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=115
+xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=231
+xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=462
+* switches on the s3 end, so an off leg hangs from r3n and leaves only a junction on s3
+xg3_4 s3 t4 g4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg3_3 s3 t3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg3_2 s3 t2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 pF keeps the return's phase under 10 degrees at 3.8 MHz
+xc3 r3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * load dummies
 * A3 drives C2 into a virtual ground, so A1 and A2 each drive an equal bank on the same code. Their switches
 * return to vss, which is an AC ground like s2 and keeps signal current out of vcm.
-xd1 out vss vss t4 t3 t2 t1 t0 novif_trim
-xd2 lp vss vss t4 t3 t2 t1 t0 novif_trim
+xd1 out vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xd2 lp vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 
 * estimated wire loads
 * These stand for routing until the loop is drawn, and leave with its extraction.
