@@ -6,7 +6,9 @@ NOVIF wake-up with the tone on
 vsup vdd 0 {vdd}
 * enable rises with a 10 ns edge at 1 us, the supply and the tone already present
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
-vin src mid dc 0 sin(0 14.3m 5meg)
+* phase of the tone in degrees, which the wake bench steps
+.param phase=0
+vin src mid dc 0 sin(0 14.3m 5meg 0 0 {phase})
 rsrc src in 1k
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 

@@ -10,6 +10,9 @@ from novif.measure import MeasureError
 ENABLE_S = 1.005e-6
 RUN_S = 16e-6
 
+# the kick at enable can add to the envelope or cancel it, so take the worst of four tone phases
+PHASES = (0, 90, 180, 270)
+
 
 def main():
     folder = spice.run_folder()
@@ -17,16 +20,24 @@ def main():
         code, _, after = trim.search(folder / "trim")
         print(f"trimmed to code {code}, f0 {after[0] / 1e6:.4f} MHz", flush=True)
 
-        run = folder / "wake"
-        spice.run(spice.deck_at_code("wake.sp", code), run, f"NOVIF wake-up at code {code}")
-        path = run / "wake.txt"
-        header, data = measure.read_table(path, until=RUN_S)
-        time = data[:, 0]
-        settle, final = measure.settle_time(time, measure.column(header, data, "v(out)", path), trim.TARGET_HZ, ENABLE_S)
-        source, _ = measure.tone(time, measure.column(header, data, "vin", path), trim.TARGET_HZ)
+        worst = None
+        for phase in PHASES:
+            run = folder / f"wake{phase:03d}"
+            body = spice.deck_at_code("wake.sp", code).replace(".param phase=0", f".param phase={phase}")
+            spice.run(body, run, f"NOVIF wake-up at code {code}, tone phase {phase} degrees")
+            path = run / "wake.txt"
+            header, data = measure.read_table(path, until=RUN_S)
+            time = data[:, 0]
+            settle, final = measure.settle_time(time, measure.column(header, data, "v(out)", path), trim.TARGET_HZ, ENABLE_S)
+            source, _ = measure.tone(time, measure.column(header, data, "vin", path), trim.TARGET_HZ)
+            print(f"phase {phase:3d}: t_wake {settle * 1e6:.3f} us", flush=True)
+            if worst is None or settle > worst[0]:
+                worst = (settle, final, source, phase)
+        settle, final, source, phase = worst
     except MeasureError as error:
         sys.exit(f"wake: {error}")
     print(f"code = {code}")
+    print(f"phase_deg = {phase}")
     print(f"t_wake_us = {settle * 1e6:.3f}")
     print(f"gain_db = {20 * math.log10(final / source):.3f}")
 
