@@ -10,8 +10,8 @@ vmid mid 0 {vdd/2}
 
 * bias, with the unused outputs on diode loads as in the filter
 xbias vdd 0 en enb ib1 ib2 ib3 ib4 novif_bias
-xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 vin inp mid dc 0 ac 1

@@ -3,12 +3,15 @@
 .subckt novif_opamp vdd vss inp inn out ib en enb
 
 * bias input
-* reference for the tail (20x) and the output sink (90x), at L = 1 for mirror output resistance
-xen_ib ib en nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Every device on nb is built from the 10 um x 2 um unit at 10 uA (2 uA per square). The diode takes
+* 40 uA in four units, so its area sets the match of this op-amp's currents to the other two.
+* Note that the gate area on nb also sets how much of the output reaches the sink through its Cgd,
+* which adds lag near f0 and raises the Q of the loop.
+xen_ib ib en nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* tail, 20x the bias current (200 uA)
-xtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* tail, 5x the bias current (200 uA)
+xtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * input pair
 * 5 um fingers at L = 0.5 and 2 uA/um, the geometry and density of the bias reference, so gm1 tracks 1/R
@@ -30,7 +33,7 @@ xload_p p2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6
 
 * PMOS cascode bias
 * 10 uA into a replica at 2.5x the load density puts the loads about 0.2 V out of triode
-xrep_sink vcp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep_sink vcp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrep vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode bias
@@ -47,8 +50,10 @@ xdec vss vc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 xen_out source enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 * L = 0.5 for A0, W = 120 keeps Vsg high enough for the PMOS cascodes at ff_hot
 xdrive out x1 source vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-* 120x the bias current (1.2 mA at 10 uA), for gm6 and the second pole under the 3.5 pF in-circuit load
-xsink out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+* 30x the bias current (1.2 mA at 40 uA), for gm6 and the second pole under the 3.5 pF in-circuit load
+* Two halves keep each device's width inside the model's bins.
+xsink_a out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
+xsink_b out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
 
 * compensation
 * Cc = 2.2 pF and Rz = 1.08k are sized in the resonator at ff_hot, where the MIM is smallest and the
