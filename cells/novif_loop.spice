@@ -46,7 +46,7 @@ xcf x3f s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * (1/beta3 = 1/beta1 + 1/beta2). That capacitance grows with the code, so legs switched by the
 * three upper bits add conductance in step with it. Every leg returns to r3n, which C_3 holds at
 * AC ground and which carries no DC current, so vcm sees no load when A3 is off.
-xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=126
+xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=154
 xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=115
 xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=231
 xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=462
