@@ -8,7 +8,7 @@ SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 PYTHON ?= python3
 
-.PHONY: deps typ corners mc trim opamp plots test unit signoff clean
+.PHONY: deps typ corners mc trim opamp plots core test unit signoff clean
 
 # Python packages that the measurements and their tests import
 deps:
@@ -39,6 +39,10 @@ opamp: deps
 plots: deps
 	signoff sim $(CONFIG) trim stb --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plot.py build/plots
+
+# drawn core under build/gds, with the klayout module of PYTHON_EXE (today the op-amp cell alone)
+core:
+	$(PYTHON_EXE) layout/novif_loop.py build/gds
 
 test: unit signoff
 
