@@ -7,8 +7,9 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 PYTHON ?= python3
+comma := ,
 
-.PHONY: deps typ corners mc trim opamp plots core test unit signoff clean
+.PHONY: deps typ corners trim opamp plots core test unit signoff clean mc codes tone800 ramp codestep crossings
 
 # Python packages that the measurements and their tests import
 deps:
@@ -21,10 +22,6 @@ typ: deps
 # the same, with the trim search, at the three locked corners
 corners: deps
 	signoff sim $(CONFIG) ac tone trim --corner tt,ss_cold,ff_hot -j $(CORES) --out build/corners
-
-# 30 fixed-seed mismatch samples at typical
-mc: deps
-	signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(CORES) --out build/mc
 
 # trim search at one corner: make trim CORNER=tt|ss|ff
 trim: deps
@@ -58,3 +55,40 @@ signoff: deps
 
 clean:
 	rm -rf build
+
+# Records outside CI
+# Each runs signoff sim, keeps its log under build/records and writes a committed record under doc/
+# that names the run. Missed rows (exit status 1) are recorded; a run that cannot finish fails.
+define record
+	@mkdir -p build/records doc/records
+	@echo "signoff sim $(2)"
+	@signoff sim $(2) -j $(CORES) --out build/records/$(1) > build/records/$(1).log 2>&1; status=$$?; \
+		cat build/records/$(1).log; test $$status -le 1
+	$(PYTHON) -m novif.record $(3) build/records/$(1).log "signoff sim $(2)" > $(4)
+	@echo "wrote $(4)"
+endef
+
+# 30 fixed-seed mismatch samples after trim: make mc CORNER=tt|ss|ff
+mc: deps
+	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 2; }
+	$(call record,mc-$(CORNER),$(CONFIG) trim --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 30,mc,doc/records/mc_$(SIGNOFF_CORNER_$(CORNER)).rst)
+
+# Q at both ends of the trim range and at the typical code, at tt
+codes: deps
+	$(call record,codes,$(CONFIG) ac --corner tt --samples 0 --at code=0$(comma)12$(comma)31,codes,doc/records/codes.rst)
+
+# 5 MHz tone at 800 mVpp output: THD and the trim plates' voltage range
+tone800: deps
+	$(call record,tone800,records/novif.toml tone800 --corner tt,tone800,doc/records/tone800.rst)
+
+# whole filter from supply ramps of 1 us and 100 us with en high, at the three corners
+ramp: deps
+	$(call record,ramp,records/novif.toml ramp --corner tt$(comma)ss_cold$(comma)ff_hot --at ramp=1u$(comma)100u,ramp,doc/records/ramp.rst)
+
+# bit 4 turned on while the filter runs
+codestep: deps
+	$(call record,codestep,records/novif.toml codestep --corner tt,codestep,doc/records/codestep.rst)
+
+# shortest benches of each block at the five crossing corners
+crossings: deps
+	$(call record,crossings,crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low$(comma)ss_low_hot$(comma)ff_high_cold$(comma)ss_hot$(comma)ff_cold,crossings,doc/crossings.rst)

@@ -1,0 +1,35 @@
+NOVIF supply ramp with en high
+.include ../cells/novif.spice
+
+* ramp time, which make ramp steps
+.param ramp=1u
+.csparam settle = {ramp + 30u}
+.csparam supply = {vdd}
+.param ramp_end = {ramp}
+
+* Ramp the supply, en and every source that follows it
+vsup vdd 0 pwl(0 0 {ramp_end} {vdd})
+vmid mid 0 pwl(0 0 {ramp_end} {vdd/2})
+vin src mid dc 0
+rsrc src in 1k
+rload out mid 10k
+cload out 0 0.5p
+
+* typical code 12, bits 3 and 2 high
+vt4 trim4 0 0
+vt3 trim3 0 pwl(0 0 {ramp_end} {vdd})
+vt2 trim2 0 pwl(0 0 {ramp_end} {vdd})
+vt1 trim1 0 0
+vt0 trim0 0 0
+xdut vdd 0 vdd trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+
+.control
+save vcm out
+tran 20n $&settle 0 20n uic
+meas tran vcm_v find v(vcm) at=$&settle
+meas tran out_v find v(out) at=$&settle
+let vcm_err_mv = 1000*(vcm_v - supply/2)
+let out_err_mv = 1000*(out_v - supply/2)
+print vcm_err_mv out_err_mv
+.endc
+.end

@@ -1,0 +1,44 @@
+NOVIF 5 MHz tone at 800 mVpp output
+.include ../cells/novif.spice
+.include typical.inc
+.include fixture.inc
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+* 28.6 mV from the source gives 800 mVpp at the output, twice the tone row's level
+vin src mid dc 0 sin(0 28.6m 5meg)
+rsrc src in 1k
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out src mid
++ xdut.xopen.xloop.xc1.plate0 xdut.xopen.xloop.xc1.plate1 xdut.xopen.xloop.xc1.plate2 xdut.xopen.xloop.xc1.plate3 xdut.xopen.xloop.xc1.plate4
++ xdut.xopen.xloop.xc2.plate0 xdut.xopen.xloop.xc2.plate1 xdut.xopen.xloop.xc2.plate2 xdut.xopen.xloop.xc2.plate3 xdut.xopen.xloop.xc2.plate4
++ xdut.xopen.xloop.xd1.plate0 xdut.xopen.xloop.xd1.plate1 xdut.xopen.xloop.xd1.plate2 xdut.xopen.xloop.xd1.plate3 xdut.xopen.xloop.xd1.plate4
++ xdut.xopen.xloop.xd2.plate0 xdut.xopen.xloop.xd2.plate1 xdut.xopen.xloop.xd2.plate2 xdut.xopen.xloop.xd2.plate3 xdut.xopen.xloop.xd2.plate4
+tran 1n 12u 0 1n
+let vin = v(src) - v(mid)
+wrdata tone.txt v(out) vin
+
+* Find the lowest and highest plate voltage
+* A plate below about -0.3 V would forward-bias its switch's drain junction.
+let plate_min_v = 10
+let plate_max_v = -10
+foreach bank xc1 xc2 xd1 xd2
+  foreach bit 0 1 2 3 4
+    let low = vecmin(v(xdut.xopen.xloop.{$bank}.plate{$bit}))
+    let high = vecmax(v(xdut.xopen.xloop.{$bank}.plate{$bit}))
+    if low < plate_min_v
+      let plate_min_v = low
+    end
+    if high > plate_max_v
+      let plate_max_v = high
+    end
+  end
+end
+echo "plate_min_v = $&plate_min_v"
+echo "plate_max_v = $&plate_max_v"
+.endc
+.end

@@ -1,0 +1,119 @@
+# Records of runs outside CI
+
+import re
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+from novif.spice import ROOT
+
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*)( mismatch)?: (\w+=.*)$")
+ROW = re.compile(r"^row \w+, ")
+NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in")
+
+INTRO = {
+    "crossings": (
+        "NOVIF at the crossings of the specification's ranges",
+        "Each block's shortest bench runs once at the five crossing corners of crossings/novif.toml, "
+        "outside CI. In ff_hot_low, ss_low_hot and ff_high_cold the passives and the transistors pull "
+        "apart, and trim can still reach 5 MHz. In ss_hot and ff_cold the passives and the temperature "
+        "push f0 the same way, which needs a capacitance ratio near 1.98, so the trim search is expected "
+        "to stop short by about -8% and +6%. Every figure is listed, misses too.",
+    ),
+    "mc": (
+        "Mismatch after trim",
+        "The trim search runs on each of 30 fixed-seed mismatch samples, and the rows read the trimmed "
+        "figures of every sample.",
+    ),
+    "codes": (
+        "Q across the trim range",
+        "The AC bench runs at codes 0, 12 and 31 at tt. With the balance of the compensation switched "
+        "with the code, Q must stay within 2% of its code-12 value at both ends of the range.",
+    ),
+    "tone800": (
+        "Tone at 800 mVpp",
+        "A 5 MHz tone at twice the tone row's level, at the typical code. The plate voltages are the "
+        "lowest and highest of every trim plate in the four banks, and a plate below about -0.3 V would "
+        "forward-bias its switch's junction.",
+    ),
+    "ramp": (
+        "Supply ramps with en high",
+        "The supply, the trim pins and the signal's mid-rail ramp together from 0 V with en tied to the "
+        "supply, over 1 us and over 100 us. Each figure is the error of vcm and of out from half the "
+        "supply, 30 us after the ramp ends.",
+    ),
+    "codestep": (
+        "Code change while the filter runs",
+        "Bit 4 turns on at 5 us, which takes the code from 12 to 28 with the input at rest. The figure is "
+        "the largest excursion of out from its level before the change.",
+    ),
+}
+
+
+def parse(lines):
+    """Figures by bench, in order of corner, the row lines and the netlist note."""
+    benches, rows, netlist = {}, [], ""
+    for line in lines:
+        line = line.rstrip()
+        if ROW.match(line):
+            rows.append(line)
+            continue
+        note = NETLIST.match(line)
+        if note:
+            netlist = note[1]
+            continue
+        found = FIGURES.match(line)
+        if not found:
+            continue
+        bench, corner, at, mismatch, figures = found.groups()
+        where = corner + at + (" (30 samples)" if mismatch else "")
+        values = dict(pair.split("=", 1) for pair in figures.split(", "))
+        benches.setdefault(bench, []).append((where, values))
+    return benches, rows, netlist
+
+
+def table(entries):
+    names = []
+    for _, values in entries:
+        names += [name for name in values if name not in names]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines += [f"     - {name}" for name in names]
+    for where, values in entries:
+        lines.append(f"   * - {where.strip()}")
+        lines += [f"     - {values.get(name, '')}" for name in names]
+    return lines
+
+
+def write(name, log, command):
+    title, intro = INTRO[name]
+    benches, rows, netlist = parse(Path(log).read_text().splitlines())
+    if not benches:
+        raise SystemExit(f"record: {log} holds no figures")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    state = f"{commit} with uncommitted changes" if dirty else commit
+    lines = [title, "=" * len(title), "", intro, "",
+             f"Written by ``novif/record.py`` from ``{command}`` at commit {state} on {date.today()}. "
+             f"{netlist}.", ""]
+    for bench, entries in benches.items():
+        heading = f"{bench} bench"
+        lines += [heading, "-" * len(heading), ""] + table(entries) + [""]
+    if rows:
+        lines += ["Rows", "----", ""] + [f"- {row}" for row in rows] + [""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit("usage: python3 -m novif.record NAME LOG COMMAND")
+    name, log, command = argv[1:]
+    if name not in INTRO:
+        raise SystemExit(f"record: no record named {name}")
+    print(write(name, log, command))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
