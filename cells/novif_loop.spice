@@ -38,8 +38,8 @@ xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * C_a and C_f hold the inverter's feedback factor at 1/2 against the capacitance of s3
 * bottom plates on lp and x3f, the low-impedance sides
-xca lp s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcf x3f s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xca s3 lp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf s3 x3f sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * balance of the compensation
 * R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2
@@ -50,11 +50,12 @@ xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=154
 xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=115
 xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=231
 xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=462
-* switches on the s3 end, so an off leg hangs from r3n and leaves only a junction on s3
-xg3_4 s3 t4 g4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3_3 s3 t3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3_2 s3 t2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10 pF keeps the return's phase under 10 degrees at 3.8 MHz
+* Switches sit on the s3 end, so an off leg hangs from r3n and leaves only a junction on s3. At 4 um
+* they stay out of subthreshold at ss_cold, where a 1 um device gave 38 kOhm.
+xg3_4 s3 t4 g4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg3_3 s3 t3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg3_2 s3 t2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 10 pF turns the return by about 10 degrees at code 31 and 3.8 MHz, which the legs' values absorb
 xc3 r3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * load dummies
