@@ -38,8 +38,8 @@ xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * C_a and C_f hold the inverter's feedback factor at 1/2 against the capacitance of s3
 * bottom plates on lp and x3f, the low-impedance sides
-xca lp s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcf x3f s3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xca s3 lp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf s3 x3f sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * balance of the compensation
 * R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2
@@ -62,14 +62,5 @@ xc3 r3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * return to vss, which is an AC ground like s2 and keeps signal current out of vcm.
 xd1 out vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 xd2 lp vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
-
-* estimated wire loads
-* These stand for routing until the loop is drawn, and leave with its extraction.
-cw_s1 s1 vss 15f
-cw_s2 s2 vss 15f
-cw_s3 s3 vss 15f
-cw_out a1o vss 30f
-cw_lp lp vss 30f
-cw_x3 x3 vss 30f
 
 .ends novif_loop

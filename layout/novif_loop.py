@@ -241,6 +241,8 @@ class Channel:
     def finish(self, ports):
         bottom = min(low for low, _ in self.spans.values())
         top = max(high for _, high in self.spans.values())
+        self.bottom, self.top = bottom, top
+        self.extents = {}
         for net, (left, right) in self.columns.items():
             low, high = self.spans[net]
             if net in ports:
@@ -251,6 +253,7 @@ class Channel:
                     high = top
                     self.canvas.label("met3", (left + right) / 2, top - 0.5, net)
             self.canvas.box("met3", left, low, right, high)
+            self.extents[net] = (low, high)
 
 
 def orient(fingers, devices):
@@ -279,9 +282,9 @@ def orient(fingers, devices):
 
 # op-amp devices (name: device, total W, L, nf, drain, gate, source, body)
 OPAMP = {
-    "xen_ib": ("nfet_01v8", 2, 0.15, 1, "ib", "en", "nb", "vss"),
-    "xbias": ("nfet_01v8_lvt", 5, 1, 1, "nb", "nb", "vss", "vss"),
-    "xtail": ("nfet_01v8_lvt", 100, 1, 20, "tail", "nb", "vss", "vss"),
+    "xen_ib": ("nfet_01v8", 4, 0.15, 1, "ib", "en", "nb", "vss"),
+    "xbias": ("nfet_01v8_lvt", 40, 2, 4, "nb", "nb", "vss", "vss"),
+    "xtail": ("nfet_01v8_lvt", 200, 2, 20, "tail", "nb", "vss", "vss"),
     "xin_n": ("nfet_01v8_lvt", 50, 0.5, 10, "c1", "inn", "tail", "vss"),
     "xin_p": ("nfet_01v8_lvt", 50, 0.5, 10, "c2", "inp", "tail", "vss"),
     "xcasc_n": ("nfet_01v8_lvt", 50, 0.5, 10, "d1", "vc", "c1", "vss"),
@@ -290,19 +293,24 @@ OPAMP = {
     "xpcasc_p": ("pfet_01v8_lvt", 60, 0.5, 6, "x1", "vcp", "p2", "vdd"),
     "xload_n": ("pfet_01v8_lvt", 60, 0.5, 6, "p1", "d1", "vdd", "vdd"),
     "xload_p": ("pfet_01v8_lvt", 60, 0.5, 6, "p2", "d1", "vdd", "vdd"),
-    "xrep_sink": ("nfet_01v8_lvt", 5, 1, 1, "vcp", "nb", "vss", "vss"),
+    "xrep_sink": ("nfet_01v8_lvt", 10, 2, 1, "vcp", "nb", "vss", "vss"),
     "xrep": ("pfet_01v8_lvt", 2, 1, 1, "vcp", "vcp", "vdd", "vdd"),
     "xen_div": ("pfet_01v8", 4, 0.5, 1, "top", "enb", "vdd", "vdd"),
     "xdec": ("nfet_01v8", 10, 10, 1, "vss", "vc", "vss", "vss"),
     "xen_out": ("pfet_01v8", 200, 0.15, 20, "source", "enb", "vdd", "vdd"),
     "xdrive": ("pfet_01v8_lvt", 120, 0.5, 12, "out", "x1", "source", "vdd"),
-    "xsink": ("nfet_01v8_lvt", 600, 1, 60, "out", "nb", "vss", "vss"),
+    "xsink_a": ("nfet_01v8_lvt", 600, 2, 60, "out", "nb", "vss", "vss"),
+    "xsink_b": ("nfet_01v8_lvt", 600, 2, 60, "out", "nb", "vss", "vss"),
     "xoff_nb": ("nfet_01v8", 1, 0.15, 1, "nb", "enb", "vss", "vss"),
     "xoff_vc": ("nfet_01v8", 1, 0.15, 1, "vc", "enb", "vss", "vss"),
     "xoff_vcp": ("pfet_01v8", 1, 0.15, 1, "vcp", "en", "vdd", "vdd"),
     "xoff_d1": ("pfet_01v8", 1, 0.15, 1, "d1", "en", "vdd", "vdd"),
     "xoff_x1": ("pfet_01v8", 1, 0.15, 1, "x1", "en", "vdd", "vdd"),
 }
+# Current copies on nb, each a whole number of 10 um x 2 um units
+MIRROR = ["xbias", "xtail", "xsink_a", "xsink_b", "xrep_sink"]
+MIRROR_COLUMNS = 12
+MIRROR_ROWS = 6
 # op-amp resistors (name: W, L, first terminal, second terminal) and Cc (W, L)
 OPAMP_RESISTORS = {
     "xdiv_top": (0.35, 60, "top", "vc"),
@@ -325,28 +333,36 @@ def interleave(first, second, pattern):
     return [name for letter in pattern for name in [first if letter == "a" else second] * 2]
 
 
+def mirror_rows():
+    """Lay the current copies out as pairs of unit fingers on a common-centroid grid.
+
+    Every pair shares its vss strips with its neighbours. The diode's pairs sit on the grid's
+    centre, the tail's pairs around them and the sink's everywhere else, and the replica's
+    single finger ends the top row.
+    """
+    rows, columns = MIRROR_ROWS, MIRROR_COLUMNS
+    centre_row = rows // 2 - 1
+    grid = [[None] * columns for _ in range(rows)]
+    half = columns // 2
+    grid[centre_row][half - 1] = grid[centre_row + 1][half] = "xbias"
+    for offset in (-3, -2, 0, 1, 2):
+        grid[centre_row][half + offset] = "xtail"
+        grid[centre_row + 1][half - 1 - offset] = "xtail"
+    sinks = iter(["xsink_a"] * 30 + ["xsink_b"] * 30)
+    for row in grid:
+        for j, name in enumerate(row):
+            row[j] = name or next(sinks)
+    counts = {name: 2 * sum(row.count(name) for row in grid) for name in MIRROR[:-1]}
+    assert all(counts[name] == OPAMP[name][3] for name in counts), counts
+    blocks = [[None] + [name for name in row for _ in range(2)] + [None] for row in grid]
+    blocks[-1].insert(-1, "xrep_sink")
+    return [[block] for block in blocks]
+
+
 def opamp_rows():
     """List the rows from the bottom, each a list of blocks with one diffusion each."""
-    tail = fingers("xtail")
-    half = len(tail) // 2
-    same = OPAMP["xbias"][1] / OPAMP["xbias"][3] == OPAMP["xtail"][1] / OPAMP["xtail"][3] \
-        and OPAMP["xbias"][2] == OPAMP["xtail"][2]
-
-    # Centre the bias diode among the tail fingers when its finger count allows, else put it at the end
-    mirror = [None] + fingers("xbias") + tail + fingers("xrep_sink") + [None]
-    centred = [None] + tail[:half] + fingers("xbias") + tail[half:] + fingers("xrep_sink") + [None]
-    try:
-        orient(centred, OPAMP)
-        mirror = centred
-    except ValueError:
-        pass
-    rows = [[mirror]] if same else [[[None] + tail + fingers("xrep_sink") + [None]],
-                                    [[None] + fingers("xbias") + [None]]]
-
-    sink = OPAMP["xsink"][3] // 2
+    rows = mirror_rows()
     rows += [
-        [[None] + fingers("xsink", sink) + [None]],
-        [[None] + fingers("xsink", OPAMP["xsink"][3] - sink) + [None]],
         [[None] + interleave("xin_n", "xin_p", "abbaabbaab") + [None]],
         [[None] + fingers("xcasc_n") + [None], [None] + fingers("xcasc_p") + [None]],
         [fingers("xen_ib")], [fingers("xoff_nb")], [fingers("xoff_vc")], [fingers("xdec")],
@@ -443,19 +459,568 @@ def opamp(layout, name="novif_opamp"):
     channel.join("out", "met4", (top_plate[0], middle_c - 0.5, top_plate[0] + 1.0, middle_c + 0.5))
 
     channel.finish(OPAMP_PORTS)
+    return canvas.cell, channel
+
+
+def tie(canvas, x, y):
+    """Draw a minimum nfet_01v8_lvt (0.42 x 0.15) from (x, y), the lower left corner of its diffusion.
+
+    Both diffusions drop on li to met1-met3 pads below the device, the left one 1 um down and the
+    right one 2 um down. Returns the left pad, the right pad and the gate's met1.
+    """
+    w, l = 0.42, 0.15
+    x_end = x + 2 * SD + l
+    canvas.box("diff", x, y, x_end, y + w)
+    canvas.box("nsdm", x - 0.125, y - 0.125, x_end + 0.125, y + w + 0.125)
+    canvas.box("lvtn", x - 0.18, y - 0.18, x_end + 0.18, y + w + 0.18)
+    pads = []
+    for j, drop in enumerate((1.0, 2.0)):
+        cx = x + j * (SD + l)
+        yp = y - drop
+        canvas.box("licon", cx + 0.06, y + 0.125, cx + 0.23, y + 0.295)
+        canvas.box("li", cx + 0.06, yp - 0.3, cx + 0.23, y + 0.375)
+        canvas.box("mcon", cx + 0.06, yp - 0.085, cx + 0.23, yp + 0.085)
+        middle = cx + 0.145
+        pads.append(canvas.stack("met1", "met3", middle - 0.3, yp - 0.3, middle + 0.3, yp + 0.3))
+
+    # Contact the gate through a poly head above the diffusion
+    yh = y + w + HEAD
+    px = x + SD
+    first, last = px + l / 2 - 0.185, px + l / 2 + 0.185
+    canvas.box("poly", px, y - 0.13, px + l, yh + 0.27)
+    canvas.box("poly", first, yh - 0.1, last, yh + 0.27)
+    canvas.box("licon", px + l / 2 - 0.085, yh, px + l / 2 + 0.085, yh + 0.17)
+    canvas.box("mcon", px + l / 2 - 0.085, yh, px + l / 2 + 0.085, yh + 0.17)
+    canvas.box("npc", first, yh - 0.1, last, yh + 0.27)
+    canvas.box("li", first + 0.02, yh, last - 0.02, yh + 0.17)
+    gate = canvas.box("met1", first + 0.02, yh - 0.03, last - 0.02, yh + 0.2)
+    return pads[0], pads[1], gate
+
+
+# Trimmed capacitor array
+UNIT_SIDE = 5.0
+PITCH_X = 6.6
+# Row pitch leaves 1.34 um of capm.11 clearance on both sides of each row's met3 islands
+PITCH_Y = 8.3
+BANK_COLUMNS = 19
+BANK_ROWS = ["d1", "d2", "d1", "d2", "c1", "c2", "c2", "c1", "c2", "c1", "c1", "c2", "d2", "d1", "d2", "d1"]
+# bank: bottom-plate net, side of its buses and switches (-1 left), sum net, plate prefix
+BANKS = {
+    "c1": ("out", -1, "s1", "c1p"),
+    "c2": ("x3c", 1, "s2", "c2p"),
+    "d1": ("out", -1, "vss", "d1p"),
+    "d2": ("lp", 1, "vss", "d2p"),
+}
+SWITCH_FINGER = 4.4
+BITS = 5
+FIXED_UNITS = 44
+BIT_ORDER = [4, 3, 2, 1, 0]
+
+
+def unit(canvas, x, y, side=UNIT_SIDE):
+    """Draw the capm and met4 top plate of one MIM unit from (x, y); the met3 plate is drawn apart."""
+    canvas.box("capm", x, y, x + side, y + side)
+    canvas.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    canvas.array("via3", x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, 0.2)
+
+
+def bank_slots(mirrored):
+    """Give each of a bank's four rows of 19 slots its top-plate group: "sum", a bit, or None for a spare.
+
+    Every row holds 4 units of bit 4 and 2 of bit 3 symmetric about the middle column, bit 2 sits in
+    the middle column, and bits 1 and 0 and the spare sit next to it in the two inner rows.
+    """
+    rows = []
+    for _ in range(4):
+        row = ["sum"] * BANK_COLUMNS
+        for column in (3, 7, 11, 15):
+            row[column] = 4
+        for column in (5, 13):
+            row[column] = 3
+        row[9] = 2
+        rows.append(row)
+    rows[1][8], rows[2][10] = 1, 1
+    rows[1][10], rows[2][8] = 0, None
+    if mirrored:
+        rows = [row[::-1] for row in rows]
+    flat = [slot for row in rows for slot in row]
+    assert flat.count("sum") == FIXED_UNITS and all(flat.count(bit) == 2**bit for bit in range(BITS))
+    return rows
+
+
+def bank_net(bank, slot):
+    _, _, total, prefix = BANKS[bank]
+    return total if slot == "sum" else f"{prefix}{slot}"
+
+
+def caps(layout):
+    """Draw the four trimmed banks as one MIM array with a dummy ring, buses and switches.
+
+    Returns the cell and its pins, each a net and the x of a met3 stub that ends on the top edge.
+    """
+    canvas = Canvas(layout, "novif_caps")
+    rows = ["ring"] + BANK_ROWS + ["ring"]
+    columns = BANK_COLUMNS + 2
+    right = (columns - 1) * PITCH_X + UNIT_SIDE
+    top = (len(rows) - 1) * PITCH_Y + UNIT_SIDE
+    edge = top + 2.0
+    bottom = -3.0
+
+    # Place the bottom-plate buses on met4 and the top-plate buses on met2
+    metal4 = {"out": (-4.0, -2.0), "x3c": (right + 2.0, right + 4.0), "lp": (right + 5.0, right + 7.0)}
+    buses = {}
+    for side, banks, start in ((-1, ("d1", "c1"), -6.0), (1, ("d2", "c2"), right + 9.0)):
+        # Put vss nearest the switches
+        names = ["vss"] + [f"{BANKS[bank][3]}{bit}" for bank in banks for bit in BIT_ORDER]
+        names.insert(1 + BITS, BANKS[banks[1]][2])
+        for k, net in enumerate(names):
+            buses[(side, net)] = start + side * 0.8 * (len(names) - 1 - k)
+    for (side, net), x in buses.items():
+        canvas.box("met2", x - 0.2, bottom, x + 0.2, edge)
+    for net, (x1, x2) in metal4.items():
+        canvas.box("met4", x1, bottom, x2, edge)
+
+    # Draw the rows: met3 bottom strip, units, islands and met1 top-plate tracks
+    slots = {bank: bank_slots(BANKS[bank][1] > 0) for bank in BANKS}
+    seen = {bank: 0 for bank in BANKS}
+    for r, bank in enumerate(rows):
+        y = r * PITCH_Y
+        if bank == "ring":
+            row, plate, side = [None] * BANK_COLUMNS, "out", -1
+        else:
+            row = slots[bank][seen[bank]]
+            seen[bank] += 1
+            plate, side = BANKS[bank][0], BANKS[bank][1]
+        row = [None] + row + [None]
+        # End the strips 0.4 um short of where the ties land on the same bus
+        x1 = metal4["out"][0] + 1.1 if side < 0 else -1.3
+        x2 = right + 1.3 if side < 0 else metal4[plate][1] - 1.1
+        canvas.box("met3", x1, y - 0.14, x2, y + UNIT_SIDE + 0.14)
+        bus = metal4[plate]
+        canvas.cuts("via3", max(bus[0], x1), y - 0.14, min(bus[1], x2), y + UNIT_SIDE + 0.14)
+
+        reach = {}
+        for c, slot in enumerate(row):
+            x = c * PITCH_X
+            unit(canvas, x, y)
+            if slot is None:
+                # Short a dummy's plates through a via3 in the gap on its outer side
+                if c == 0:
+                    canvas.box("met4", x - 1.0, y + 2.2, x + 0.3, y + 2.8)
+                    canvas.box("via3", x - 0.9, y + 2.4, x - 0.7, y + 2.6)
+                else:
+                    canvas.box("met4", x + 4.7, y + 2.2, x + 6.0, y + 2.8)
+                    canvas.box("via3", x + 5.7, y + 2.4, x + 5.9, y + 2.6)
+                continue
+            net = bank_net(bank, slot)
+            reach.setdefault(net, []).append(x + 2.5)
+        order = [] if bank == "ring" else [bank_net(bank, slot) for slot in ("sum", 4, 3, 2, 1, 0)
+                                           if bank_net(bank, slot) in reach]
+        for k, net in enumerate(order):
+            ty = y + 0.5 + 0.8 * k
+            bx = buses[(side, net)]
+            far = max(reach[net]) if side < 0 else min(reach[net])
+            canvas.box("met1", min(bx, far) - 0.2, ty - 0.2, max(bx, far) + 0.2, ty + 0.2)
+            canvas.stack("met1", "met2", bx - 0.2, ty - 0.2, bx + 0.2, ty + 0.2)
+            for cx in reach[net]:
+                # Lift the top plate to an island in the gap above and drop it on met2 to its track
+                canvas.box("met4", cx - 0.3, y + 4.6, cx + 0.3, y + 6.94)
+                canvas.stack("met2", "met4", cx - 0.3, y + 6.34, cx + 0.3, y + 6.94)
+                canvas.box("met2", cx - 0.15, ty, cx + 0.15, y + 6.5)
+                canvas.stack("met1", "met2", cx - 0.2, ty - 0.2, cx + 0.2, ty + 0.2)
+
+    # Stack each side's switches and ties, the c bank in the middle band and the d bank around it
+    gates = {}
+    middle = (5 * PITCH_Y, 13 * PITCH_Y)
+    for side, (inner, outer) in ((-1, ("c1", "d1")), (1, ("c2", "d2"))):
+        plates = [x for (s, _), x in buses.items() if s == side]
+        near = min(plates) if side < 0 else max(plates)
+        width = 2 * SD + 2**BITS * 2 * (SD + 0.15)
+        x0 = near - 3.0 - width if side < 0 else near + 3.0
+        gate_x = x0 - 3.0 if side < 0 else x0 + width + 3.0
+        for k, net in enumerate([f"t{bit}" for bit in BIT_ORDER] + [f"t{bit}b" for bit in BIT_ORDER]):
+            x = gate_x - 0.8 * k if side < 0 else gate_x + 0.8 * k
+            gates[(side, net)] = x
+            canvas.box("met2", x - 0.2, bottom, x + 0.2, edge)
+        plan = ([(outer, bit) for bit in (4, 3)], [(inner, bit) for bit in BIT_ORDER],
+                [(outer, bit) for bit in (2, 1, 0)])
+        # Start the upper group clear of the vss track of the row beside it
+        starts = (0.5, middle[0] + 0.5, middle[1] + 1.5)
+        for group, y in zip(plan, starts):
+            for bank, bit in group:
+                y = switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4)
+
+    # Bring the external buses up to the top edge as met3 stubs
+    pins = []
+    for (side, net), x in list(buses.items()) + list(gates.items()):
+        if net in ("s1", "s2", "vss") or net.startswith("t"):
+            canvas.stack("met2", "met3", x - 0.25, edge - 0.5, x + 0.25, edge)
+            pins.append((net, x))
+    for net, (x1, x2) in metal4.items():
+        x = (x1 + x2) / 2
+        canvas.stack("met3", "met4", x - 0.3, edge - 0.6, x + 0.3, edge)
+        pins.append((net, x))
+    return canvas.cell, pins, edge
+
+
+def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4):
+    """Draw one bit's switch and tie from height y and wire them to the buses; return the next free height."""
+    top_net, _, total, prefix = BANKS[bank]
+    plate = f"{prefix}{bit}"
+    nf = 2 * 2**bit
+    sd = [plate if j % 2 == 0 else total for j in range(nf + 1)]
+    width = nf * 0.15 + (nf + 1) * SD
+    x = x0
+    ports, extent = mos(canvas, x, y + 0.81, "nfet_01v8_lvt", SWITCH_FINGER, 0.15, [f"t{bit}"] * nf, sd,
+                        {plate: 0, total: 2}, {f"t{bit}": 0}, "vss")
+    for net, layer, (x1, y1, x2, y2) in ports:
+        yc = (y1 + y2) / 2
+        if layer == "met2":
+            # Hop over the other buses on met3
+            end = x2 if side < 0 else x1 - 0.5
+            canvas.stack("met2", "met3", end, yc - 0.25, end + 0.5, yc + 0.25)
+            bx = buses[(side, net)]
+            canvas.box("met3", min(end, bx), yc - 0.2, max(end + 0.5, bx), yc + 0.2)
+            canvas.stack("met2", "met3", bx - 0.25, yc - 0.25, bx + 0.25, yc + 0.25)
+        elif net == "vss":
+            bx = buses[(side, "vss")]
+            canvas.box("met1", min(x1, bx) - 0.2, y1, max(x2, bx) + 0.2, y2)
+            canvas.stack("met1", "met2", bx - 0.2, yc - 0.2, bx + 0.2, yc + 0.2)
+        else:
+            gx = gates[(side, net)]
+            canvas.box("met1", min(x1, gx) - 0.2, y1, max(x2, gx) + 0.2, y2)
+            canvas.stack("met1", "met2", gx - 0.2, yc - 0.2, gx + 0.2, yc + 0.2)
+    y = extent[3] + 3.3
+
+    # Tie the plate to the bank's top through the inverted bit
+    tx = x0 + width / 2
+    left, right, gate = tie(canvas, tx, y)
+    bx = buses[(side, plate)]
+    yc = (left[1] + left[3]) / 2
+    canvas.box("met3", min(left[0], bx), yc - 0.2, max(left[2], bx), yc + 0.2)
+    canvas.stack("met2", "met3", bx - 0.25, yc - 0.25, bx + 0.25, yc + 0.25)
+    bus = metal4[top_net][0] + 0.3 if side < 0 else metal4[top_net][1] - 0.3
+    yc = (right[1] + right[3]) / 2
+    canvas.box("met3", min(right[0], bus), yc - 0.2, max(right[2], bus), yc + 0.2)
+    canvas.stack("met3", "met4", bus - 0.3, yc - 0.3, bus + 0.3, yc + 0.3)
+    gx = gates[(side, f"t{bit}b")]
+    yc = (gate[1] + gate[3]) / 2
+    canvas.box("met1", min(gate[0], gx) - 0.2, gate[1], max(gate[2], gx) + 0.2, gate[3])
+    canvas.stack("met1", "met2", gx - 0.2, yc - 0.2, gx + 0.2, yc + 0.2)
+    return gate[3] + 1.0
+
+
+# Resistor array at w = 1.41, left to right: name, top net, bottom net, length; None is a dummy
+RESISTOR_PITCH = 2.7
+UNIT_LENGTH = 42.2
+R3_SEGMENT = 154 / 4
+RESISTORS = [
+    None,
+    ("xrq1", "out", "q1", UNIT_LENGTH), ("xrq2", "q2", "q1", UNIT_LENGTH),
+    ("xrk", "s1", "in", 37.87),
+    ("xrq3", "q2", "q3", UNIT_LENGTH), ("xrq4", "q4", "q3", UNIT_LENGTH),
+    ("xro1", "s1", "lp", UNIT_LENGTH),
+    ("xrq5", "q4", "q5", UNIT_LENGTH), ("xrq6", "q6", "q5", UNIT_LENGTH),
+    ("xra", "s3", "lp", UNIT_LENGTH),
+    ("xrq7", "q6", "q7", UNIT_LENGTH), ("xrq8", "q8", "q7", UNIT_LENGTH),
+    ("xr3a", "s3", "m1", R3_SEGMENT), ("xr3b", "m2", "m1", R3_SEGMENT),
+    ("xrq9", "q8", "q9", UNIT_LENGTH), ("xrq10", "q10", "q9", UNIT_LENGTH),
+    ("xrf", "s3", "x3f", UNIT_LENGTH),
+    ("xrq11", "q10", "q11", UNIT_LENGTH), ("xrq12", "q12", "q11", UNIT_LENGTH),
+    ("xro2", "s2", "out", UNIT_LENGTH),
+    ("xrq13", "q12", "q13", UNIT_LENGTH), ("xrq14", "s1", "q13", UNIT_LENGTH),
+    ("xr3c", "m2", "m3", R3_SEGMENT), ("xr3d", "r3n", "m3", R3_SEGMENT),
+    None,
+]
+# R_3 legs at w = 0.35, each a serpentine of equal segments
+LEGS = [("g4", 115, 5), ("g3", 231, 10), ("g2", 462, 20)]
+LEG_PITCH = 2.2
+
+
+def lift(canvas, x, y, layer, top):
+    """Stack from layer up to met3 on a 0.5 um pad centred at (x, y) and run a met3 stub up to top."""
+    canvas.stack(layer, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    canvas.box("met3", x - 0.2, y, x + 0.2, top)
+
+
+def resistors(layout):
+    """Draw the 1.41 um array with both ends of every resistor lifted to the top edge, except where
+    neighbours share a bottom net, which a met1 jumper joins."""
+    canvas = Canvas(layout, "novif_resistors")
+    width = 1.41
+    longest = max(item[3] for item in RESISTORS if item)
+    top = 2 * 2.08 + longest + 2.0
+    pins = []
+    ends = []
+    for i, item in enumerate(RESISTORS):
+        x = i * RESISTOR_PITCH
+        length = item[3] if item else UNIT_LENGTH
+        ends.append(resistor(canvas, x, 0, width, length))
+    bottoms = [item[2] if item else "vss" for item in RESISTORS]
+    for i, item in enumerate(RESISTORS):
+        x = i * RESISTOR_PITCH
+        low, high = ends[i]
+        top_net = item[1] if item else "vss"
+        lift(canvas, x + 0.3, high[3] - 0.5, "met1", top)
+        pins.append((top_net, x + 0.3))
+        shared = [j for j in (i - 1, i + 1) if 0 <= j < len(RESISTORS) and bottoms[j] == bottoms[i] and item]
+        if shared:
+            if shared[0] > i:
+                other = ends[shared[0]][0]
+                canvas.box("met1", low[0], max(low[1], other[1]), other[2], min(low[3], other[3]))
+            continue
+        lift(canvas, x + width - 0.3, low[1] + 0.5, "met1", top)
+        pins.append((bottoms[i], x + width - 0.3))
+    return canvas.cell, pins, top
+
+
+def legs(layout):
+    """Draw the three R_3 legs as serpentines in one 0.35 um array with a dummy at each end,
+    and their switches on the s3 side to the left."""
+    canvas = Canvas(layout, "novif_legs")
+    width = 0.35
+    length = max(total / count for _, total, count in LEGS)
+    top = 2 * 2.08 + length + 2.0
+    pins = []
+
+    # Switches, each one finger of 1 um
+    x = 0.0
+    for net, _, _ in LEGS:
+        bit = net[1:]
+        ports, extent = mos(canvas, x, 4.0, "nfet_01v8_lvt", 1, 0.15, [f"t{bit}"], [net, "s3"],
+                            {"s3": 0, net: 1}, {f"t{bit}": 0}, "vss")
+        for port, layer, (x1, y1, x2, y2) in ports:
+            yc = (y1 + y2) / 2
+            # Keep the three stubs of each switch 0.3 um apart on met3
+            if port == "s3":
+                canvas.box("met2", x1 - 0.85, y1, x1, y2)
+                canvas.stack("met2", "met3", x1 - 0.85, y1, x1 - 0.35, y1 + 0.5)
+                canvas.box("met3", x1 - 0.8, y1, x1 - 0.4, top)
+                pins.append(("s3", x1 - 0.6))
+            elif port == net:
+                canvas.box("met2", x2, y1, x2 + 0.85, y2)
+                canvas.stack("met2", "met3", x2 + 0.35, y2 - 0.5, x2 + 0.85, y2)
+                canvas.box("met3", x2 + 0.4, y2 - 0.5, x2 + 0.8, top)
+                pins.append((net, x2 + 0.6))
+            elif port == "vss":
+                canvas.box("met1", x1, y1, x2 + 2.45, y2)
+                lift(canvas, x2 + 2.2, yc, "met1", top)
+                pins.append(("vss", x2 + 2.2))
+            else:
+                canvas.box("met1", x1, y1, x2, y2 + 0.6)
+                lift(canvas, (x1 + x2) / 2, y2 + 0.5, "met1", top)
+                pins.append((port, (x1 + x2) / 2))
+        x = extent[2] + 4.5
+
+    # Serpentines, every segment with its top at the same height
+    x += 1.0
+    roof = top - 2.0
+    segments = [None] + [(net, total / count, k, count) for net, total, count in LEGS for k in range(count)] + [None]
+    ends = []
+    for i, item in enumerate(segments):
+        seg = item[1] if item else length
+        ends.append(resistor(canvas, x + i * LEG_PITCH, roof - 4.16 - seg, width, seg))
+    for i, item in enumerate(segments):
+        cx = x + i * LEG_PITCH + width / 2
+        low, high = ends[i]
+        if item is None:
+            lift(canvas, cx - 0.3, high[3] - 0.5, "met1", top)
+            pins.append(("vss", cx - 0.3))
+            canvas.box("met1", low[0], low[1], low[2], high[3])
+            continue
+        net, _, k, count = item
+        if k == 0:
+            lift(canvas, cx + 0.5, low[1] + 0.5, "met1", top)
+            canvas.box("met1", low[0], low[1] + 0.25, cx + 0.75, low[1] + 0.75)
+            pins.append((net, cx + 0.5))
+        if k < count - 1:
+            side = k % 2
+            a, b = ends[i][1 - side], ends[i + 1][1 - side]
+            canvas.box("met1", a[0], max(a[1], b[1]), b[2], min(a[3], b[3]))
+        else:
+            end = ends[i][1] if count % 2 else ends[i][0]
+            lift(canvas, cx - 0.5, (end[1] + 0.5) if end is low else (end[3] - 0.5), "met1", top)
+            canvas.box("met1", cx - 0.75, (end[1] + 0.25) if end is low else (end[3] - 0.75),
+                       end[2], (end[1] + 0.75) if end is low else (end[3] - 0.25))
+            pins.append(("r3n", cx - 0.5))
+    return canvas.cell, pins, top
+
+
+def plate_pair(layout):
+    """Draw C_a and C_f side by side with their met3 bottom plates on lp and x3f and top plates on s3."""
+    canvas = Canvas(layout, "novif_feedback")
+    side = 15.66
+    top = side + 6.0
+    pins = []
+    for i, net in enumerate(("lp", "x3f")):
+        x = 2.0 + i * (side + 6.0)
+        top_plate, bottom_plate = mim(canvas, x, 0, side, side)
+        # Leave the top plate upwards past the capm.11 clearance before it drops to met3
+        cx = x + side / 2
+        canvas.box("met4", cx - 0.3, side - 1.0, cx + 0.3, side + 2.0)
+        lift(canvas, cx, side + 1.75, "met4", top)
+        pins.append(("s3", cx))
+        canvas.box("met3", x - 2.0, 0, x - 1.4, top)
+        pins.append((net, x - 1.7))
+    return canvas.cell, pins, top
+
+
+def return_capacitor(layout):
+    """Draw C_3 with its top plate on r3n and its met3 bottom plate on vss."""
+    canvas = Canvas(layout, "novif_return")
+    side = 70.0
+    top = side + 6.0
+    mim(canvas, 2.0, 0, side, side)
+    cx = 2.0 + side / 2
+    canvas.box("met4", cx - 0.3, side - 1.0, cx + 0.3, side + 2.0)
+    lift(canvas, cx, side + 1.75, "met4", top)
+    canvas.box("met3", 0.0, 0, 0.6, top)
+    return canvas.cell, [("r3n", cx), ("vss", 0.3)], top
+
+
+def route(canvas, pins, y_low, y_high, labels):
+    """Join pins on horizontal met2 tracks between y_low and y_high.
+
+    Each pin is a net, the x of its met3 stub and "up" for a stub that ends on y_low or "down"
+    for one that ends on y_high. A net's track spans its pins. Where an upper and a lower stub
+    of two nets would overlap, the upper stub's net takes the higher track. Returns the lowest
+    track's height.
+    """
+    spans, above = {}, {}
+    for net, x, _ in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, x, side in pins:
+        if side != "down":
+            continue
+        for other, x_other, side_other in pins:
+            if side_other == "up" and other != net and abs(x - x_other) < 0.9:
+                above.setdefault(other, set()).add(net)
+    remaining = sorted(spans, key=lambda net: spans[net][0])
+    tracks = {}
+    y = y_high - 0.8
+    while remaining:
+        used = []
+        for net in remaining:
+            if above.get(net, set()) & set(remaining):
+                continue
+            low, high = spans[net]
+            if any(low - 1.2 < other_high and other_low < high + 1.2 for other_low, other_high in used):
+                continue
+            used.append((low, high))
+            tracks[net] = y
+        if not used:
+            raise ValueError(f"channel constraints form a cycle among {remaining}")
+        remaining = [net for net in remaining if net not in tracks]
+        y -= 0.8
+    assert y > y_low + 0.4, "channel too low for its tracks"
+
+    for net, (low, high) in spans.items():
+        ty = tracks[net]
+        canvas.box("met2", low - 0.25, ty - 0.2, high + 0.25, ty + 0.2)
+        if net in labels:
+            canvas.label("met2", (low + high) / 2, ty, net)
+    for net, x, side in pins:
+        ty = tracks[net]
+        if side == "up":
+            canvas.box("met3", x - 0.2, y_low, x + 0.2, ty + 0.25)
+        else:
+            canvas.box("met3", x - 0.2, ty - 0.25, x + 0.2, y_high)
+        canvas.stack("met2", "met3", x - 0.25, ty - 0.25, x + 0.25, ty + 0.25)
+    return min(tracks.values())
+
+
+LOOP_PORTS = ["vdd", "vss", "in", "out", "a1o", "lp", "x3", "x3f", "x3c", "vcm", "ib1", "ib2", "ib3", "en", "enb",
+              "t4", "t3", "t2", "t1", "t0", "t4b", "t3b", "t2b", "t1b", "t0b"]
+# op-amp instance: name, ib port, and the loop nets on inp, inn and out
+AMPLIFIERS = [("xa1", "ib1", "vcm", "s1", "a1o"), ("xa3", "ib3", "vcm", "s3", "x3"), ("xa2", "ib2", "s2", "vcm", "lp")]
+
+
+def loop(layout):
+    canvas = Canvas(layout, "novif_loop")
+    amp, amp_channel = opamp(layout)
+    for spec in LABELS.values():
+        amp.shapes(layout.layer(*spec)).clear()
+
+    # Place the device row with the tops of its blocks aligned
+    blocks = [caps(layout), resistors(layout), plate_pair(layout), legs(layout), return_capacitor(layout)]
+    pins = []
+    x = 0.0
+    row_top = 0.0
+    placed = []
+    for cell, block_pins, top in blocks:
+        box = cell.dbbox()
+        dx = x - box.left
+        placed.append((cell, dx, top, block_pins))
+        x += box.width() + 6.0
+    for cell, dx, top, block_pins in placed:
+        canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, row_top - top)))
+        pins += [(net, snap(px + dx), "up") for net, px in block_pins]
+    anchor = placed[1][1]
+
+    # Put A3's inverting input over the resistor array and its neighbours one cell apart
+    columns = amp_channel.columns
+    width = amp.dbbox().width() + 6.0
+    centre = lambda net: (columns[net][0] + columns[net][1]) / 2
+    x3 = anchor + 12.0 - centre("inn")
+    lanes = len({net for net, _, _ in pins}) + 8
+    y_amp = row_top + 1.0 + 0.8 * (lanes + 1) - amp_channel.bottom
+    top_pins = []
+    for k, (name, ib, inp, inn, out) in enumerate(AMPLIFIERS):
+        dx = x3 + (k - 1) * width
+        canvas.cell.insert(db.DCellInstArray(amp.cell_index(), db.DTrans(dx, y_amp)))
+        for port, net in (("inp", inp), ("inn", inn), ("vss", "vss")) + ((("out", out),) if out == "lp" else ()):
+            pins.append((net, snap(dx + centre(port)), "down"))
+        for port, net in (("ib", ib),) + ((("out", out),) if out != "lp" else ()):
+            low, high = amp_channel.extents[port]
+            canvas.label("met3", dx + centre(port), y_amp + (low + high) / 2, net)
+        for port in ("vdd", "en", "enb"):
+            top_pins.append((port, snap(dx + centre(port)), "up"))
+
+    # Route the channel under the op-amps and the supply and enable tracks over them
+    route(canvas, pins, row_top, y_amp + amp_channel.bottom, LOOP_PORTS + ["s1", "s2", "s3"])
+    y_top = y_amp + amp_channel.top
+    route(canvas, top_pins, y_top, y_top + 4.0, LOOP_PORTS)
     return canvas.cell
+
+
+def picture(path, image):
+    """Save a PNG of the layout with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(image, 900, 900)
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
+
+    # Write the op-amp alone, with its labels
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = opamp(layout)
+    cell, _ = opamp(layout)
     path = os.path.join(folder, "novif_opamp.gds")
     layout.write(path)
     box = cell.dbbox()
     print(f"novif_opamp: {box.width():.2f} x {box.height():.2f} um, written to {path}")
+
+    # Write the loop
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = loop(layout)
+    path = os.path.join(folder, "novif_loop.gds")
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"novif_loop: {box.width():.2f} x {box.height():.2f} um, written to {path}")
+    if len(sys.argv) > 2:
+        picture(path, sys.argv[2])
+        print(f"picture written to {sys.argv[2]}")
 
 
 if __name__ == "__main__":
