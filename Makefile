@@ -7,8 +7,9 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: deps typ corners mc trim opamp plots core test unit signoff clean
+.PHONY: deps typ corners mc trim opamp plots gds core test unit signoff clean
 
 # Python packages that the measurements and their tests import
 deps:
@@ -40,17 +41,21 @@ plots: deps
 	signoff sim $(CONFIG) trim stb --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plot.py build/plots
 
-# drawn core under build/gds, with the klayout module of PYTHON_EXE (today the op-amp cell alone)
-core:
-	$(PYTHON_EXE) layout/novif_loop.py build/gds
+# drawn loop and op-amp under build/gds and the picture in doc/, with the klayout module of PYTHON_EXE
+gds:
+	$(PYTHON_EXE) layout/novif_loop.py build/gds doc/novif_loop.png
+
+# the drawn loop and its sign-off: DRC, LVS, extraction and Q on the extracted loop
+core: deps gds
+	signoff run signoff/novif_loop.toml -j $(CORES)
 
 test: unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
-signoff: deps
+# every configuration in signoff/, whole; the loop's needs its GDS
+signoff: deps gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(CORES); \

@@ -218,11 +218,12 @@ class Channel:
     A column spans only its own joins, and a port's column runs on to the nearer edge of the cell.
     """
 
-    def __init__(self, canvas, nets, x, widths):
+    def __init__(self, canvas, nets, x, widths, gaps=None):
         self.canvas = canvas
         self.columns = {}
         for net in nets:
             width = widths.get(net, 0.5)
+            x += (gaps or {}).get(net, 0.0)
             self.columns[net] = (x, x + width)
             x += width + 0.5
         self.right = x
@@ -384,7 +385,8 @@ def segments(length):
 
 def opamp(layout, name="novif_opamp"):
     canvas = Canvas(layout, name)
-    channel = Channel(canvas, OPAMP_NETS, 0, {"vss": 2.0, "vdd": 2.0, "out": 1.0})
+    # Space the input columns apart, because A3's inverting input carries the loop's most sensitive node
+    channel = Channel(canvas, OPAMP_NETS, 0, {"vss": 2.0, "vdd": 2.0, "out": 1.0}, {"inp": 1.0, "inn": 1.5})
     x0 = channel.right + 1.0
     y = 1.0
     right = x0
@@ -572,11 +574,17 @@ def caps(layout):
     for side, banks, start in ((-1, ("d1", "c1"), -6.0), (1, ("d2", "c2"), right + 9.0)):
         # Put vss nearest the switches
         names = ["vss"] + [f"{BANKS[bank][3]}{bit}" for bank in banks for bit in BIT_ORDER]
-        names.insert(1 + BITS, BANKS[banks[1]][2])
+        # Keep an empty lane on each side of the sum bus
+        names[1 + BITS:1 + BITS] = [None, BANKS[banks[1]][2], None]
         for k, net in enumerate(names):
-            buses[(side, net)] = start + side * 0.8 * (len(names) - 1 - k)
-    for (side, net), x in buses.items():
-        canvas.box("met2", x - 0.2, bottom, x + 0.2, edge)
+            if net:
+                buses[(side, net)] = start + side * 0.8 * (len(names) - 1 - k)
+    spans = {}
+
+    def touch(key, y):
+        low, high = spans.get(key, (y, y))
+        spans[key] = (min(low, y), max(high, y))
+
     for net, (x1, x2) in metal4.items():
         canvas.box("met4", x1, bottom, x2, edge)
 
@@ -616,9 +624,11 @@ def caps(layout):
             reach.setdefault(net, []).append(x + 2.5)
         order = [] if bank == "ring" else [bank_net(bank, slot) for slot in ("sum", 4, 3, 2, 1, 0)
                                            if bank_net(bank, slot) in reach]
+        # Run the sum track in the gap below the strip, apart from the bit tracks
         for k, net in enumerate(order):
-            ty = y + 0.5 + 0.8 * k
+            ty = y - 0.6 if k == 0 else y + 0.9 + 0.8 * (k - 1)
             bx = buses[(side, net)]
+            touch((side, net), ty)
             far = max(reach[net]) if side < 0 else min(reach[net])
             canvas.box("met1", min(bx, far) - 0.2, ty - 0.2, max(bx, far) + 0.2, ty + 0.2)
             canvas.stack("met1", "met2", bx - 0.2, ty - 0.2, bx + 0.2, ty + 0.2)
@@ -641,19 +651,21 @@ def caps(layout):
         for k, net in enumerate([f"t{bit}" for bit in BIT_ORDER] + [f"t{bit}b" for bit in BIT_ORDER]):
             x = gate_x - 0.8 * k if side < 0 else gate_x + 0.8 * k
             gates[(side, net)] = x
-            canvas.box("met2", x - 0.2, bottom, x + 0.2, edge)
         plan = ([(outer, bit) for bit in (4, 3)], [(inner, bit) for bit in BIT_ORDER],
                 [(outer, bit) for bit in (2, 1, 0)])
         # Start the upper group clear of the vss track of the row beside it
         starts = (0.5, middle[0] + 0.5, middle[1] + 1.5)
         for group, y in zip(plan, starts):
             for bank, bit in group:
-                y = switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4)
+                y = switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch)
 
-    # Bring the external buses up to the top edge as met3 stubs
+    # Draw each met2 bus over its own joins, and bring the external ones up to the top edge as met3 stubs
     pins = []
     for (side, net), x in list(buses.items()) + list(gates.items()):
-        if net in ("s1", "s2", "vss") or net.startswith("t"):
+        low, high = spans[(side, net)]
+        external = net in ("s1", "s2", "vss") or net.startswith("t")
+        canvas.box("met2", x - 0.2, low - 0.4, x + 0.2, edge if external else high + 0.4)
+        if external:
             canvas.stack("met2", "met3", x - 0.25, edge - 0.5, x + 0.25, edge)
             pins.append((net, x))
     for net, (x1, x2) in metal4.items():
@@ -663,7 +675,7 @@ def caps(layout):
     return canvas.cell, pins, edge
 
 
-def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4):
+def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
     """Draw one bit's switch and tie from height y and wire them to the buses; return the next free height."""
     top_net, _, total, prefix = BANKS[bank]
     plate = f"{prefix}{bit}"
@@ -680,14 +692,17 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4):
             end = x2 if side < 0 else x1 - 0.5
             canvas.stack("met2", "met3", end, yc - 0.25, end + 0.5, yc + 0.25)
             bx = buses[(side, net)]
+            touch((side, net), yc)
             canvas.box("met3", min(end, bx), yc - 0.2, max(end + 0.5, bx), yc + 0.2)
             canvas.stack("met2", "met3", bx - 0.25, yc - 0.25, bx + 0.25, yc + 0.25)
         elif net == "vss":
             bx = buses[(side, "vss")]
+            touch((side, "vss"), yc)
             canvas.box("met1", min(x1, bx) - 0.2, y1, max(x2, bx) + 0.2, y2)
             canvas.stack("met1", "met2", bx - 0.2, yc - 0.2, bx + 0.2, yc + 0.2)
         else:
             gx = gates[(side, net)]
+            touch((side, net), yc)
             canvas.box("met1", min(x1, gx) - 0.2, y1, max(x2, gx) + 0.2, y2)
             canvas.stack("met1", "met2", gx - 0.2, yc - 0.2, gx + 0.2, yc + 0.2)
     y = extent[3] + 3.3
@@ -697,6 +712,7 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4):
     left, right, gate = tie(canvas, tx, y)
     bx = buses[(side, plate)]
     yc = (left[1] + left[3]) / 2
+    touch((side, plate), yc)
     canvas.box("met3", min(left[0], bx), yc - 0.2, max(left[2], bx), yc + 0.2)
     canvas.stack("met2", "met3", bx - 0.25, yc - 0.25, bx + 0.25, yc + 0.25)
     bus = metal4[top_net][0] + 0.3 if side < 0 else metal4[top_net][1] - 0.3
@@ -705,6 +721,7 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4):
     canvas.stack("met3", "met4", bus - 0.3, yc - 0.3, bus + 0.3, yc + 0.3)
     gx = gates[(side, f"t{bit}b")]
     yc = (gate[1] + gate[3]) / 2
+    touch((side, f"t{bit}b"), yc)
     canvas.box("met1", min(gate[0], gx) - 0.2, gate[1], max(gate[2], gx) + 0.2, gate[3])
     canvas.stack("met1", "met2", gx - 0.2, yc - 0.2, gx + 0.2, yc + 0.2)
     return gate[3] + 1.0
@@ -878,13 +895,13 @@ def return_capacitor(layout):
     return canvas.cell, [("r3n", cx), ("vss", 0.3)], top
 
 
-def route(canvas, pins, y_low, y_high, labels):
+def route(canvas, pins, y_low, y_high, labels, quiet=()):
     """Join pins on horizontal met2 tracks between y_low and y_high.
 
     Each pin is a net, the x of its met3 stub and "up" for a stub that ends on y_low or "down"
     for one that ends on y_high. A net's track spans its pins. Where an upper and a lower stub
-    of two nets would overlap, the upper stub's net takes the higher track. Returns the lowest
-    track's height.
+    of two nets would overlap, the upper stub's net takes the higher track. A quiet net has a
+    track of its own with two empty tracks on each side. Returns the lowest track's height.
     """
     spans, above = {}, {}
     for net, x, _ in pins:
@@ -899,6 +916,7 @@ def route(canvas, pins, y_low, y_high, labels):
     remaining = sorted(spans, key=lambda net: spans[net][0])
     tracks = {}
     y = y_high - 0.8
+    clear = 0
     while remaining:
         used = []
         for net in remaining:
@@ -907,12 +925,22 @@ def route(canvas, pins, y_low, y_high, labels):
             low, high = spans[net]
             if any(low - 1.2 < other_high and other_low < high + 1.2 for other_low, other_high in used):
                 continue
+            if net in quiet and (used or clear < 2):
+                continue
             used.append((low, high))
             tracks[net] = y
+            if net in quiet:
+                break
+        if not used and clear < 2:
+            clear += 1
+            y -= 0.8
+            continue
         if not used:
             raise ValueError(f"channel constraints form a cycle among {remaining}")
+        placed = [net for net in remaining if net in tracks]
         remaining = [net for net in remaining if net not in tracks]
-        y -= 0.8
+        clear = 2 if any(net in quiet for net in placed) else 0
+        y -= 0.8 * (1 + clear)
     assert y > y_low + 0.4, "channel too low for its tracks"
 
     for net, (low, high) in spans.items():
@@ -963,7 +991,7 @@ def loop(layout):
     width = amp.dbbox().width() + 6.0
     centre = lambda net: (columns[net][0] + columns[net][1]) / 2
     x3 = anchor + 12.0 - centre("inn")
-    lanes = len({net for net, _, _ in pins}) + 8
+    lanes = len({net for net, _, _ in pins}) + 20
     y_amp = row_top + 1.0 + 0.8 * (lanes + 1) - amp_channel.bottom
     top_pins = []
     for k, (name, ib, inp, inn, out) in enumerate(AMPLIFIERS):
@@ -978,7 +1006,7 @@ def loop(layout):
             top_pins.append((port, snap(dx + centre(port)), "up"))
 
     # Route the channel under the op-amps and the supply and enable tracks over them
-    route(canvas, pins, row_top, y_amp + amp_channel.bottom, LOOP_PORTS + ["s1", "s2", "s3"])
+    route(canvas, pins, row_top, y_amp + amp_channel.bottom, LOOP_PORTS + ["s1", "s2", "s3"], ("s1", "s2", "s3"))
     y_top = y_amp + amp_channel.top
     route(canvas, top_pins, y_top, y_top + 4.0, LOOP_PORTS)
     return canvas.cell

@@ -20,11 +20,11 @@ NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF
  trim4..trim0 --> buffers --> C1, C2 and the two load dummies
 ```
 
-A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with a 5-bit binary trim on the summing-node side. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3. R_3 raises the noise gain of A3 by what the trim switches and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. The estimated wire loads on the six signal nodes of the loop are plain capacitors, because they stand for routing rather than for a device, and they leave when the loop is drawn and extracted.
+A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with a 5-bit binary trim on the summing-node side. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3. R_3 raises the noise gain of A3 by what the trim switches and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. The loop is drawn (see Drawn loop below), so its schematic carries no estimated wire loads any more, and the extracted loop brings the real ones.
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with junction areas and estimated wire loads), made by `signoff run signoff/novif.toml` in `make test`, the run that CI repeats. The trim and wake benches search the code at each corner, and the other benches run at the typical code 12. The layout is not drawn yet, so the rows that the specification states on the extracted loop are still judged on the schematic.
+Every figure below is from the schematic (transistor-level netlists with junction areas and, at the time, estimated wire loads of 15 fF on s1, s2 and s3 and 30 fF on the three op-amp outputs), made by `signoff run signoff/novif.toml` in `make test`, the run that CI repeats. The trim and wake benches search the code at each corner, and the other benches run at the typical code 12. signoff/novif.toml does not take the drawn loop yet, so the rows that the specification states on the extracted loop are still judged there on the schematic. The drawn loop's own figures follow in Drawn loop.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -70,6 +70,49 @@ No bench measures the zero, the second pole and the pole of Rz against the plan'
 
 Both plots are drawn by `doc/plot.py` from the trim and stb benches on the schematic (`make plots`, which needs matplotlib). The second shows the return ratio of the integrator-inverter loop at code 31, where its margin is smallest. It rises through 0 dB near f0, where the resonator sits inside the loop, and falls through 0 dB again between 42 and 68 MHz.
 
+## Drawn loop
+
+`layout/novif_loop.py` draws novif_loop with klayout.db from the kit's layers, and `make core` writes `build/gds/novif_loop.gds` and `build/gds/novif_opamp.gds`, saves the picture below and runs `signoff run signoff/novif_loop.toml`. That configuration checks the loop against the kit's KLayout deck and Magic's full rules, matches it in netgen, extracts it with Magic (capacitance only) and simulates the ac bench on the extracted loop.
+
+![The drawn loop](doc/novif_loop.png)
+
+The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode's pairs in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units around it. C1 and C2 take the eight middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take four rows above and four below, and within each bank every bit's units are placed symmetrically about the middle column. Each row shares one metal3 strip as the bottom plate of its bank (out, x3c or lp), every top plate is lifted to a metal3 island in the gap above its row and dropped on metal2 to a metal1 track under the row, and each bank's switches and ties sit beside the array on the side of its summing node. The 1.41 um resistors (R_K, the 14 R_Q segments, R_O1, R_O2, R_a, R_f and R_3 as four segments of 38.5 um) are one interleaved array with a dummy at each end, and the three R_3 legs are serpentines of 23.1 um segments in a 0.35 um array with their switches on the s3 side. C_a and C_f have their bottom plates on lp and x3f, and C_3 on vss. Every block reaches the op-amps through one channel of metal2 tracks, in which s1, s2 and s3 each have a track with two empty tracks on either side.
+
+| Figure | Value |
+|---|---|
+| Size | 557 um x 379 um |
+| DRC (KLayout deck and Magic's full rules) | no errors |
+| LVS (netgen) | match |
+| Extracted wiring capacitance, all nets | 8.45 pF |
+
+| Net | Extracted capacitance (fF) | Largest parts (fF) |
+|---|---|---|
+| s1 | 428 | out 157, vss 105, C1 bit 4 plate 55 |
+| s2 | 398 | x3c 155, vss 93, C2 bit 4 plate 54 |
+| s3 | 121 | vss 36, x3f 25, lp 25, vcm 5 |
+| out | 905 | vss 346, s1 157 |
+| lp | 853 | vss 352, A2's nb 97, A2's z 94 |
+| x3 | 361 | vss 105, A3's nb 97, A3's z 94 |
+
+The capacitance from s1 to out and from s2 to x3c lies across C1 and C2, and that from s3 to lp and x3f across C_a and C_f, so neither loads its summing node. What a bit's switch adds between its plate and the summing node (about 1.7 fF per finger) lies across the bit while it is off, which shrinks the trim span of the extracted loop by about 6%. Inside each op-amp, the output couples about 97 fF to nb along the fingers of the sink and about 94 fF to z along the edge of Cc.
+
+| Q of the extracted loop at code 12 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ac bench (limit 11.5 to 17) | 14.49 | 13.77 | 15.33 |
+
+The stb bench is listed in the same configuration for design work, and `signoff sim signoff/novif_loop.toml stb --corner tt,ss_cold,ff_hot` gives these margins on the extracted loop, each the smaller of codes 0 and 31 as above:
+
+| Phase margin on the extracted loop (deg) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| A1 | at least 55 | 83.9 at 109 MHz | 90.6 at 94 MHz | 77.7 at 120 MHz |
+| A3 own loop | at least 55 | 62.8 at 215 MHz | 69.2 at 212 MHz | 67.2 at 201 MHz |
+| integrator-inverter loop | at least 45 | 58.0 at 53.2 MHz | 63.7 at 41.9 MHz | 48.9 at 66.9 MHz |
+| follower | at least 55 | 88.2 at 0.48 MHz | 88.4 at 0.41 MHz | 88.0 at 0.58 MHz |
+
+The return ratio of A3's own loop crosses 0 dB twice above 50 MHz on the extracted loop, and the margin is read at the last falling crossing.
+
+Note that signoff reports the Q row as met on the schematic and fails it, because the ac bench also needs novif_bias and novif_vref, which have no layout. The row is listed in `signoff/pending` for that reason.
+
 ## Using it
 
 You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (`make deps` installs both; scipy is not needed yet), and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -87,6 +130,8 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 | `make trim CORNER=ss` | the trim search at one corner (tt, ss or ff), printing the f0 error before and after |
 | `make opamp` | the op-amp in A3's load at the three corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
 | `make plots` | the two plots in `doc/` |
+| `make gds` | the drawn loop and op-amp under `build/gds`, and `doc/novif_loop.png` |
+| `make core` | `make gds`, then `signoff run signoff/novif_loop.toml` |
 | `make test` | the measurement tests, then `signoff run` on each configuration |
 
 The results of each target are in `build/`, one folder per target, with each run's deck and log.
@@ -110,6 +155,7 @@ The results of each target are in `build/`, one folder per target, with each run
 | `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it |
 | `benches/` | ngspice decks of the benches, and their shared fixture |
 | `novif/` | measurement code (numpy), the post scripts and the two command benches (trim, wake) |
+| `layout/` | the layout script of the loop and its op-amp |
 | `tests/` | tests of the measurement code, their hand-written input cases, and the planted faults |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | the design review table and the record of design failures |
