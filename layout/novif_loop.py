@@ -101,7 +101,9 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None):
 
     gates holds each finger's gate net and sd the nf + 1 source/drain nets between them.
     Source/drain nets leave on met2 tracks over the diffusion (slot k at w - 0.25 - 0.5 k),
-    gate nets on met1 tracks above it, and the body on a tap strip below.
+    gate nets on met1 tracks above it, and the body on a tap strip below. A single finger
+    narrower than 0.9 um has no room for two tracks, so its two strips drop on li instead to
+    met1-met3 pads 1 um and 2 um below the diffusion.
     Returns the net of every port rectangle and the row's extent.
     """
     kind, lvt = MOS_KINDS[device]
@@ -117,9 +119,23 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None):
     if lvt:
         canvas.box("lvtn", x - 0.18, y - 0.18, x_end + 0.18, y + w + 0.18)
 
+    # Drop the strips of a narrow finger to pads below it
+    narrow = w < 0.9
+    bottom = y - 0.13
+    if narrow:
+        assert nf == 1 and body is None
+        for j, net in enumerate(sd):
+            cx = x + j * pitch
+            yp = y - 1.0 - j
+            canvas.box("licon", cx + 0.06, y + (w - 0.17) / 2, cx + 0.23, y + (w + 0.17) / 2)
+            canvas.box("li", cx + 0.06, yp - 0.3, cx + 0.23, y + (w + 0.17) / 2 + 0.08)
+            canvas.box("mcon", cx + 0.06, yp - 0.085, cx + 0.23, yp + 0.085)
+            ports.append((net, "met3", canvas.stack("met1", "met3", cx - 0.155, yp - 0.3, cx + 0.445, yp + 0.3)))
+        bottom = y - 2.3
+
     # Contact every source/drain strip and drop it to its met2 track
     used = {}
-    for j, net in enumerate(sd):
+    for j, net in enumerate([] if narrow else sd):
         cx = x + j * pitch
         canvas.array("licon", cx + 0.06, y + 0.1, cx + 0.23, y + w - 0.1, 0.17, 0.17)
         canvas.box("li", cx + 0.06, y + 0.02, cx + 0.23, y + w - 0.02)
@@ -164,7 +180,6 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None):
         top = yh + 0.55 + PITCH * max(gate_tracks[net] for net in gates) + 0.115
 
     # Add the body tap and the well
-    bottom = y - 0.13
     if body:
         ports.append((body, "met1", tap(canvas, x, x_end, y - 0.81, kind)))
         bottom = y - 0.81
@@ -464,41 +479,6 @@ def opamp(layout, name="novif_opamp"):
     return canvas.cell, channel
 
 
-def tie(canvas, x, y):
-    """Draw a minimum nfet_01v8_lvt (0.42 x 0.15) from (x, y), the lower left corner of its diffusion.
-
-    Both diffusions drop on li to met1-met3 pads below the device, the left one 1 um down and the
-    right one 2 um down. Returns the left pad, the right pad and the gate's met1.
-    """
-    w, l = 0.42, 0.15
-    x_end = x + 2 * SD + l
-    canvas.box("diff", x, y, x_end, y + w)
-    canvas.box("nsdm", x - 0.125, y - 0.125, x_end + 0.125, y + w + 0.125)
-    canvas.box("lvtn", x - 0.18, y - 0.18, x_end + 0.18, y + w + 0.18)
-    pads = []
-    for j, drop in enumerate((1.0, 2.0)):
-        cx = x + j * (SD + l)
-        yp = y - drop
-        canvas.box("licon", cx + 0.06, y + 0.125, cx + 0.23, y + 0.295)
-        canvas.box("li", cx + 0.06, yp - 0.3, cx + 0.23, y + 0.375)
-        canvas.box("mcon", cx + 0.06, yp - 0.085, cx + 0.23, yp + 0.085)
-        middle = cx + 0.145
-        pads.append(canvas.stack("met1", "met3", middle - 0.3, yp - 0.3, middle + 0.3, yp + 0.3))
-
-    # Contact the gate through a poly head above the diffusion
-    yh = y + w + HEAD
-    px = x + SD
-    first, last = px + l / 2 - 0.185, px + l / 2 + 0.185
-    canvas.box("poly", px, y - 0.13, px + l, yh + 0.27)
-    canvas.box("poly", first, yh - 0.1, last, yh + 0.27)
-    canvas.box("licon", px + l / 2 - 0.085, yh, px + l / 2 + 0.085, yh + 0.17)
-    canvas.box("mcon", px + l / 2 - 0.085, yh, px + l / 2 + 0.085, yh + 0.17)
-    canvas.box("npc", first, yh - 0.1, last, yh + 0.27)
-    canvas.box("li", first + 0.02, yh, last - 0.02, yh + 0.17)
-    gate = canvas.box("met1", first + 0.02, yh - 0.03, last - 0.02, yh + 0.2)
-    return pads[0], pads[1], gate
-
-
 # Trimmed capacitor array
 UNIT_SIDE = 5.0
 PITCH_X = 6.6
@@ -708,8 +688,8 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
     y = extent[3] + 3.3
 
     # Tie the plate to the bank's top through the inverted bit
-    tx = x0 + width / 2
-    left, right, gate = tie(canvas, tx, y)
+    ports, _ = mos(canvas, x0 + width / 2, y, "nfet_01v8_lvt", 0.42, 0.15, [f"t{bit}b"], [plate, top_net], {}, {})
+    left, right, gate = (rect for _, _, rect in ports)
     bx = buses[(side, plate)]
     yc = (left[1] + left[3]) / 2
     touch((side, plate), yc)
@@ -967,6 +947,8 @@ AMPLIFIERS = [("xa1", "ib1", "vcm", "s1", "a1o"), ("xa3", "ib3", "vcm", "s3", "x
 def loop(layout):
     canvas = Canvas(layout, "novif_loop")
     amp, amp_channel = opamp(layout)
+
+    # Drop the op-amp's own labels, because its three copies would give their nets the same names
     for spec in LABELS.values():
         amp.shapes(layout.layer(*spec)).clear()
 
