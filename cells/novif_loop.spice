@@ -64,13 +64,4 @@ xc3 r3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xd1 out vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 xd2 lp vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 
-* estimated wire loads
-* These stand for routing until the loop is drawn, and leave with its extraction.
-cw_s1 s1 vss 15f
-cw_s2 s2 vss 15f
-cw_s3 s3 vss 15f
-cw_out a1o vss 30f
-cw_lp lp vss 30f
-cw_x3 x3 vss 30f
-
 .ends novif_loop
