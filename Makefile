@@ -10,7 +10,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds core test unit signoff clean mc codes tone800 ramp codestep crossings
+.PHONY: deps typ corners trim opamp plots gds core test unit signoff clean mc codes tone800 ramp startup codestep crossings
 
 # Python packages that the measurements and their tests import
 deps:
@@ -63,13 +63,16 @@ clean:
 
 # Records outside CI
 # Each runs signoff sim, keeps its log under build/records and writes a committed record under doc/
-# that names the run. Missed rows (exit status 1) are recorded; a run that cannot finish fails.
+# that names the run. Every deck of the run is then rerun in plain ngspice, whose model checks signoff
+# turns off. Missed rows and rejected decks (exit status 1) are recorded; a run that cannot finish fails.
 define record
 	@mkdir -p build/records doc/records
 	@echo "signoff sim $(2)"
 	@signoff sim $(2) -j $(CORES) --out build/records/$(1) > build/records/$(1).log 2>&1; status=$$?; \
 		cat build/records/$(1).log; test $$status -le 1
-	$(PYTHON) -m novif.record $(3) build/records/$(1).log "signoff sim $(2)" > $(4)
+	@$(PYTHON) -m novif.modelcheck build/records/$(1) $(CORES) > build/records/$(1).plain 2>&1; status=$$?; \
+		tail -1 build/records/$(1).plain; test $$status -le 1
+	$(PYTHON) -m novif.record $(3) build/records/$(1).log "signoff sim $(2)" build/records/$(1).plain > $(4)
 	@echo "wrote $(4)"
 endef
 
@@ -89,6 +92,10 @@ tone800: deps
 # whole filter from supply ramps of 1 us and 100 us with en high, at the three corners
 ramp: deps
 	$(call record,ramp,records/novif.toml ramp --corner tt$(comma)ss_cold$(comma)ff_hot --at ramp=1u$(comma)100u,ramp,doc/records/ramp.rst)
+
+# start-up after a 0 V ramp over 30 mismatch samples at ss_cold
+startup: deps
+	$(call record,startup,$(CONFIG) startup --corner ss_cold --samples 30,startup,doc/records/startup.rst)
 
 # bit 4 turned on while the filter runs
 codestep: deps

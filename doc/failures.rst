@@ -43,3 +43,28 @@ Ringing in the supply and start-up benches
 ------------------------------------------
 
 With ngspice's default trapezoidal integration, the supply current rang by about 10 uA once the large capacitors floated in power-down, and the mirror currents of the start-up bench rang by about 0.5 uA for 60 us after the fast ramp. Both benches read averages or end values, which such ringing can move. Both now integrate with gear, which leaves clean waveforms. The figures stayed the same, 0.99 uA in power-down at ff_hot and 7.32 uA after the ramp at ss_cold.
+
+Off-plate ties left the operating point on stepping
+---------------------------------------------------
+
+Each off plate is now tied to the top of its own bank, and the typical operating point puts every off plate within 5 mV of its bank's top. The ac bench at tt still failed both gmin steppings and converged only by source stepping. The plates were not the cause. Newton, started from all nodes at 0 V, stalls in the op-amps' first stages: a nodeset of x1 and d1 in each op-amp at their solved values converges directly, while nodesets at mid-rail on the loop's ports, the summing nodes, the enable buffer and the bias outputs do not, and values within 5 mV of the solution are needed. After the bias match and the new return of R_3, the ac, noise, stb, tone and supply benches converge by dynamic gmin stepping, with no source stepping, at the three corners on the extracted loop. A direct convergence is not reached, and ``signoff/pending`` lists it.
+
+Op-amp current copies matched by area
+-------------------------------------
+
+The first cut of the matched mirror made the output sink one 1200 um device at L = 2 um. A plain ngspice run stopped with "could not find a valid modelname" because the width is outside the nfet_01v8_lvt bins, while signoff's ngspice accepted it. The sink is now two devices of 600 um. The larger gate area on nb also halved the coupling of the output into nb through the sink's Cgd, which had added lag near f0, so Q at the typical code fell from 14.14 to 13.49. R_3 was lengthened from 126 um to 154 um to bring it back to 14.1. The L = 2 um sink also lowered the second pole, and pm_a3 fell from 75.5 to 62.7 degrees at tt. A sink at L = 1 um gave 73.9 degrees back but dropped the unity-gain frequency from 214 to 179 MHz and pm_loop at tt from 64.6 to 59.1 degrees, so it was not taken.
+
+Start-up pull-up outside its model bin
+--------------------------------------
+
+The 0.42 um x 20 um start-up pull-up has Pclm near zero in its bin, and negative at ss in the nominal deck, not only in mismatch sample 3. Two 0.42 um x 10 um devices in series replace it, and a plain ngspice run of the startup bench gives no Fatal line.
+
+R_3 legs in subthreshold at ss_cold
+-----------------------------------
+
+The switches of the code-switched legs of R_3 were first 1 um wide. With the source at vcm and body effect, their threshold at ss_cold is 0.84 V against 0.81 V of gate drive, so each switch gave about 38 kOhm there against 2.1 kOhm at ff_hot, and Q at ss_cold fell from 13.53 at code 0 to 13.40 at code 31. The switches are now 4 um wide in two fingers, with s3 on the shared middle strip.
+
+C_a and C_f drawn with the bottom plate on s3
+---------------------------------------------
+
+The first repair changed the comment of C_a and C_f but left their terminals in the old order, so the netlist still put the metal3 bottom plates on s3. The schematic simulation cannot see the order. It was found while the loop was drawn, because LVS compares the plates of a MIM in order. Both are now netlisted with s3 first, as the top plate.

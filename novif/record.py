@@ -43,6 +43,11 @@ INTRO = {
         "supply, over 1 us and over 100 us. Each figure is the error of vcm and of out from half the "
         "supply, 30 us after the ramp ends.",
     ),
+    "startup": (
+        "Start-up over mismatch",
+        "The start-up bench ramps the supply from 0 V with en high on 30 fixed-seed mismatch samples at "
+        "ss_cold, where the reference current is lowest.",
+    ),
     "codestep": (
         "Code change while the filter runs",
         "Bit 4 turns on at 5 us, which takes the code from 12 to 28 with the input at rest. The figure is "
@@ -85,7 +90,7 @@ def table(entries):
     return lines
 
 
-def write(name, log, command):
+def write(name, log, command, plain):
     title, intro = INTRO[name]
     benches, rows, netlist = parse(Path(log).read_text().splitlines())
     if not benches:
@@ -98,6 +103,13 @@ def write(name, log, command):
     lines = [title, "=" * len(title), "", intro, "",
              f"Written by ``novif/record.py`` from ``{command}`` at commit {state} on {date.today()}. "
              f"{netlist}.", ""]
+    summary = Path(plain).read_text().strip().splitlines()
+    if not summary or not summary[-1].startswith("modelcheck:"):
+        raise SystemExit(f"record: {plain} has no modelcheck summary")
+    lines += [f"Every deck of the run was rerun in plain ngspice with its model checks on "
+              f"({summary[-1].removeprefix('modelcheck: ')}).", ""]
+    rejected = [line for line in summary if "FAILED" in line]
+    lines += [f"- rejected: ``{line}``" for line in rejected] + ([""] if rejected else [])
     for bench, entries in benches.items():
         heading = f"{bench} bench"
         lines += [heading, "-" * len(heading), ""] + table(entries) + [""]
@@ -107,12 +119,12 @@ def write(name, log, command):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: python3 -m novif.record NAME LOG COMMAND")
-    name, log, command = argv[1:]
+    if len(argv) != 5:
+        raise SystemExit("usage: python3 -m novif.record NAME LOG COMMAND MODELCHECK_LOG")
+    name, log, command, plain = argv[1:]
     if name not in INTRO:
         raise SystemExit(f"record: no record named {name}")
-    print(write(name, log, command))
+    print(write(name, log, command, plain))
 
 
 if __name__ == "__main__":
