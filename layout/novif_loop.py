@@ -96,14 +96,16 @@ def tap(canvas, x1, x2, y, kind):
     return canvas.box("met1", cuts[0] - 0.11, y + 0.09, cuts[2] + 0.11, top - 0.09)
 
 
-def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None):
+def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, straps=None):
     """Draw one row of fingers from (x, y), the lower left corner of the diffusion.
 
     gates holds each finger's gate net and sd the nf + 1 source/drain nets between them.
     Source/drain nets leave on met2 tracks over the diffusion (slot k at w - 0.25 - 0.5 k),
     gate nets on met1 tracks above it, and the body on a tap strip below. A single finger
     narrower than 0.9 um has no room for two tracks, so its two strips drop on li instead to
-    met1-met3 pads 1 um and 2 um below the diffusion.
+    met1-met3 pads 1 um and 2 um below the diffusion. A net named in straps ("top" or
+    "bottom") keeps met1 on its strips only in that end's 1 um, so that its strips and its
+    neighbours' face each other on li alone.
     Returns the net of every port rectangle and the row's extent.
     """
     kind, lvt = MOS_KINDS[device]
@@ -139,10 +141,17 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None):
         cx = x + j * pitch
         canvas.array("licon", cx + 0.06, y + 0.1, cx + 0.23, y + w - 0.1, 0.17, 0.17)
         canvas.box("li", cx + 0.06, y + 0.02, cx + 0.23, y + w - 0.02)
-        canvas.array("mcon", cx + 0.06, y + 0.1, cx + 0.23, y + w - 0.1, 0.17, 0.19)
-        canvas.box("met1", cx + 0.03, y + 0.04, cx + 0.26, y + w - 0.04)
+        low, high = y + 0.04, y + w - 0.04
+        end = (straps or {}).get(net)
+        if end == "top":
+            low = high - 0.96
+        elif end == "bottom":
+            high = low + 0.96
+        canvas.array("mcon", cx + 0.06, max(y + 0.1, low + 0.06), cx + 0.23, min(y + w - 0.1, high - 0.06), 0.17, 0.19)
+        canvas.box("met1", cx + 0.03, low, cx + 0.26, high)
         yc = y + w - 0.25 - PITCH * tracks[net]
         assert yc >= y + 0.2, (net, tracks[net], w)
+        assert low + 0.16 <= yc <= high - 0.16, (net, yc, end)
         canvas.box("met1", cx + 0.015, yc - 0.16, cx + 0.275, yc + 0.16)
         canvas.box("via", cx + 0.07, yc - 0.075, cx + 0.22, yc + 0.075)
         used[net] = yc
@@ -420,12 +429,17 @@ def opamp(layout, name="novif_opamp"):
                 tracks.setdefault(net, len(tracks))
             for net in gates:
                 gate_tracks.setdefault(net, len(gate_tracks))
+        # Take the sinks' drains out at the bottom, away from the gate heads and the nb track above
+        straps = None
+        if any(name in ("xsink_a", "xsink_b") for block in blocks for name in block):
+            straps = {"out": "bottom"}
+            tracks["out"] = int((OPAMP["xsink_a"][1] / OPAMP["xsink_a"][3] - 0.75) / PITCH)
         x = x0
         top = y
         for block, (gates, sd) in zip(blocks, orders):
             device, w, l, nf = OPAMP[next(name for name in block if name)][:4]
             body = OPAMP[next(name for name in block if name)][7]
-            ports, extent = mos(canvas, x, y + 0.81, device, w / nf, l, gates, sd, tracks, gate_tracks, body)
+            ports, extent = mos(canvas, x, y + 0.81, device, w / nf, l, gates, sd, tracks, gate_tracks, body, straps)
             for net, layer, rect in ports:
                 channel.join(net, layer, rect)
             x = extent[2] + 1.0
@@ -495,22 +509,34 @@ BANKS = {
 }
 SWITCH_FINGER = 4.4
 BITS = 5
-FIXED_UNITS = 44
+FIXED_UNITS = 41
 BIT_ORDER = [4, 3, 2, 1, 0]
 
 
-def unit(canvas, x, y, side=UNIT_SIDE):
-    """Draw the capm and met4 top plate of one MIM unit from (x, y); the met3 plate is drawn apart."""
-    canvas.box("capm", x, y, x + side, y + side)
-    canvas.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
-    canvas.array("via3", x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, 0.2)
+PAD = 1.2
+
+
+def unit(canvas, x, y, pad_x, pad_y):
+    """Draw the capm of one MIM unit from (x, y) and its met4 top-plate pad centred at (pad_x, pad_y).
+
+    The pad covers only the via3 array, because Magic counts met4 over capm as met4-met3 overlap on
+    top of the device (84 aF/um2, 2.6 fF on a full 5 um plate, 0.4 fF on the pad), although capm
+    screens it in silicon.
+    """
+    canvas.box("capm", x, y, x + UNIT_SIDE, y + UNIT_SIDE)
+    pad = (pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
+    canvas.box("met4", *pad)
+    canvas.cuts("via3", *pad)
 
 
 def bank_slots(mirrored):
     """Give each of a bank's four rows of 19 slots its top-plate group: "sum", a bit, or None for a spare.
 
     Every row holds 4 units of bit 4 and 2 of bit 3 symmetric about the middle column, bit 2 sits in
-    the middle column, and bits 1 and 0 and the spare sit next to it in the two inner rows.
+    the middle column, and bits 1 and 0 and the first spare sit next to it in the two inner rows.
+    Further spares go in pairs to opposite corners, so the fixed units stay centred on the bank. An odd
+    one goes to column 6 of the second row, which the mirrored banks turn into column 12, so that C1 and
+    C2 together stay centred on the array.
     """
     rows = []
     for _ in range(4):
@@ -523,6 +549,12 @@ def bank_slots(mirrored):
         rows.append(row)
     rows[1][8], rows[2][10] = 1, 1
     rows[1][10], rows[2][8] = 0, None
+    spares = 4 * BANK_COLUMNS - (2**BITS - 1) - FIXED_UNITS - 1
+    assert 0 <= spares <= 9, "from 35 to 44 fixed units"
+    if spares % 2:
+        rows[1][6] = None
+    for row, column in [(0, 0), (3, 18), (3, 0), (0, 18), (0, 1), (3, 17), (3, 1), (0, 17)][:spares - spares % 2]:
+        rows[row][column] = None
     if mirrored:
         rows = [row[::-1] for row in rows]
     flat = [slot for row in rows for slot in row]
@@ -549,9 +581,9 @@ def caps(layout):
     bottom = -3.0
 
     # Place the bottom-plate buses on met4 and the top-plate buses on met2
-    metal4 = {"out": (-4.0, -2.0), "x3c": (right + 2.0, right + 4.0), "lp": (right + 5.0, right + 7.0)}
+    metal4 = {"out": (-4.6, -2.6), "x3c": (right + 2.6, right + 4.6), "lp": (right + 5.6, right + 7.6)}
     buses = {}
-    for side, banks, start in ((-1, ("d1", "c1"), -6.0), (1, ("d2", "c2"), right + 9.0)):
+    for side, banks, start in ((-1, ("d1", "c1"), -6.6), (1, ("d2", "c2"), right + 9.6)):
         # Put vss nearest the switches
         names = ["vss"] + [f"{BANKS[bank][3]}{bit}" for bank in banks for bit in BIT_ORDER]
         # Keep an empty lane on each side of the sum bus
@@ -568,7 +600,7 @@ def caps(layout):
     for net, (x1, x2) in metal4.items():
         canvas.box("met4", x1, bottom, x2, edge)
 
-    # Draw the rows: met3 bottom strip, units, islands and met1 top-plate tracks
+    # Draw the rows: met3 bottom strip, units, sum straps, bit islands and met1 bit tracks
     slots = {bank: bank_slots(BANKS[bank][1] > 0) for bank in BANKS}
     seen = {bank: 0 for bank in BANKS}
     for r, bank in enumerate(rows):
@@ -587,37 +619,66 @@ def caps(layout):
         bus = metal4[plate]
         canvas.cuts("via3", max(bus[0], x1), y - 0.14, min(bus[1], x2), y + UNIT_SIDE + 0.14)
 
+        # Alternate the rows, so that every gap holds either two rows' sum straps or two rows' bit islands
+        up = r % 2 == 0
+        strap = y + 5.95 if up else y - 0.95
+        island = y - 1.66 if up else y + 6.64
+        offset = -1.2 if up else 1.2
         reach = {}
         for c, slot in enumerate(row):
             x = c * PITCH_X
-            unit(canvas, x, y)
+            cx = x + 2.5
             if slot is None:
                 # Short a dummy's plates through a via3 in the gap on its outer side
+                unit(canvas, x, y, cx, y + 2.5)
                 if c == 0:
-                    canvas.box("met4", x - 1.0, y + 2.2, x + 0.3, y + 2.8)
+                    canvas.box("met4", x - 1.0, y + 2.2, cx, y + 2.8)
                     canvas.box("via3", x - 0.9, y + 2.4, x - 0.7, y + 2.6)
                 else:
-                    canvas.box("met4", x + 4.7, y + 2.2, x + 6.0, y + 2.8)
+                    canvas.box("met4", cx, y + 2.2, x + 6.0, y + 2.8)
                     canvas.box("via3", x + 5.7, y + 2.4, x + 5.9, y + 2.6)
                 continue
             net = bank_net(bank, slot)
-            reach.setdefault(net, []).append(x + 2.5)
-        order = [] if bank == "ring" else [bank_net(bank, slot) for slot in ("sum", 4, 3, 2, 1, 0)
-                                           if bank_net(bank, slot) in reach]
-        # Run the sum track in the gap below the strip, apart from the bit tracks
+            if slot == "sum":
+                # Bring the sum plate straight out on met4 to the strap in its own gap
+                pad = y + 4.005 if up else y + 0.995
+                unit(canvas, x, y, cx, pad)
+                canvas.box("met4", cx - 0.3, pad, cx + 0.3, strap)
+                reach.setdefault(net, []).append(cx)
+                continue
+            # Lift a bit plate to an island in the other gap and drop it on met2 to its track
+            px = cx + offset
+            pad = y + 0.995 if up else y + 4.005
+            unit(canvas, x, y, px, pad)
+            canvas.box("met4", px - 0.3, pad, px + 0.3, island)
+            canvas.stack("met2", "met4", px - 0.3, island - 0.3, px + 0.3, island + 0.3)
+            reach.setdefault(net, []).append(px)
+        if bank == "ring":
+            continue
+
+        # Run the sum strap to an island beside the array and on to its bus on met1
+        total = BANKS[bank][2]
+        edge_x = -1.64 if side < 0 else right + 1.64
+        bx = buses[(side, total)]
+        far = max(reach[total]) if side < 0 else min(reach[total])
+        canvas.box("met4", min(edge_x, far) - 0.3, strap - 0.25, max(edge_x, far) + 0.3, strap + 0.25)
+        canvas.stack("met1", "met4", edge_x - 0.3, strap - 0.3, edge_x + 0.3, strap + 0.3)
+        canvas.box("met1", min(bx, edge_x) - 0.2, strap - 0.2, max(bx, edge_x) + 0.2, strap + 0.2)
+        canvas.stack("met1", "met2", bx - 0.2, strap - 0.2, bx + 0.2, strap + 0.2)
+        touch((side, total), strap)
+
+        # Put the bit tracks under the strip on the side of their islands
+        order = [bank_net(bank, slot) for slot in (4, 3, 2, 1, 0) if bank_net(bank, slot) in reach]
         for k, net in enumerate(order):
-            ty = y - 0.6 if k == 0 else y + 0.9 + 0.8 * (k - 1)
+            ty = y + 0.6 + 0.8 * k if up else y + 4.4 - 0.8 * k
             bx = buses[(side, net)]
             touch((side, net), ty)
             far = max(reach[net]) if side < 0 else min(reach[net])
             canvas.box("met1", min(bx, far) - 0.2, ty - 0.2, max(bx, far) + 0.2, ty + 0.2)
             canvas.stack("met1", "met2", bx - 0.2, ty - 0.2, bx + 0.2, ty + 0.2)
-            for cx in reach[net]:
-                # Lift the top plate to an island in the gap above and drop it on met2 to its track
-                canvas.box("met4", cx - 0.3, y + 4.6, cx + 0.3, y + 6.94)
-                canvas.stack("met2", "met4", cx - 0.3, y + 6.34, cx + 0.3, y + 6.94)
-                canvas.box("met2", cx - 0.15, ty, cx + 0.15, y + 6.5)
-                canvas.stack("met1", "met2", cx - 0.2, ty - 0.2, cx + 0.2, ty + 0.2)
+            for px in reach[net]:
+                canvas.box("met2", px - 0.15, min(ty, island), px + 0.15, max(ty, island))
+                canvas.stack("met1", "met2", px - 0.2, ty - 0.2, px + 0.2, ty + 0.2)
 
     # Stack each side's switches and ties, the c bank in the middle band and the d bank around it
     gates = {}
@@ -663,8 +724,9 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
     sd = [plate if j % 2 == 0 else total for j in range(nf + 1)]
     width = nf * 0.15 + (nf + 1) * SD
     x = x0
+    # Take the sum strips out at the top and the plate strips at the bottom, to keep them apart
     ports, extent = mos(canvas, x, y + 0.81, "nfet_01v8_lvt", SWITCH_FINGER, 0.15, [f"t{bit}"] * nf, sd,
-                        {plate: 0, total: 2}, {f"t{bit}": 0}, "vss")
+                        {total: 0, plate: 7}, {f"t{bit}": 0}, "vss", {total: "top", plate: "bottom"})
     for net, layer, (x1, y1, x2, y2) in ports:
         yc = (y1 + y2) / 2
         if layer == "met2":

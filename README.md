@@ -76,37 +76,65 @@ Both plots are drawn by `doc/plot.py` from the trim and stb benches on the schem
 
 ![The drawn loop](doc/novif_loop.png)
 
-The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode's pairs in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units around it. C1 and C2 take the eight middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take four rows above and four below, and within each bank every bit's units are placed symmetrically about the middle column. Each row shares one metal3 strip as the bottom plate of its bank (out, x3c or lp), every top plate is lifted to a metal3 island in the gap above its row and dropped on metal2 to a metal1 track under the row, and each bank's switches and ties sit beside the array on the side of its summing node. The 1.41 um resistors (R_K, the 14 R_Q segments, R_O1, R_O2, R_a, R_f and R_3 as four segments of 38.5 um) are one interleaved array with a dummy at each end, and the three R_3 legs are serpentines of 23.1 um segments in a 0.35 um array with their switches on the s3 side. C_a and C_f have their bottom plates on lp and x3f, and C_3 on vss. Every block reaches the op-amps through one channel of metal2 tracks, in which s1, s2 and s3 each have a track with two empty tracks on either side.
+The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode's pairs in the middle and a dummy finger at both ends of every row. The sinks' drain strips carry metal1 only over their lowest micrometre, where out leaves, so that the output faces the nb gates on li alone. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units around it. C1 and C2 take the eight middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take four rows above and four below, and within each bank every bit's units are placed symmetrically about the middle column. Each bank has 41 fixed units and so four spare units, which are tied like the dummies. One faces bit 0 across the bank's centre, two sit in opposite corners, and the fourth is mirrored between C1 and C2, so that the fixed units of the two banks together are centred on the array.
+
+Each row shares one metal3 strip as the bottom plate of its bank (out, x3c or lp). Every top plate is contacted by a 1.2 um metal4 pad over a 3 x 3 via3 array at one edge of its unit, and the rows alternate, so that each gap between two rows holds either the summing-node straps of both rows or the bit islands of both rows. A fixed unit's pad joins a metal4 strap in its summing gap, which runs to a metal3 island beside the array and on to the bank's sum bus on metal1. A bit unit's pad is lifted to a metal3 island in the other gap and dropped on metal2 to a metal1 track under its own strip. The sum wiring therefore never runs under the top-plate strips or beside the bit tracks. Each bank's switches and ties sit beside the array on the side of its summing node. Every switch takes its sum strips out on metal1 at the top of its fingers and its plate strips at the bottom, and the two strips meet on li only.
+
+The 1.41 um resistors (R_K, the 14 R_Q segments, R_O1, R_O2, R_a, R_f and R_3 as four segments of 38.5 um) are one interleaved array with a dummy at each end, and the three R_3 legs are serpentines of 23.1 um segments in a 0.35 um array with their switches on the s3 side. C_a and C_f have their bottom plates on lp and x3f, and C_3 on vss. Every block reaches the op-amps through one channel of metal2 tracks, in which s1, s2 and s3 each have a track with two empty tracks on either side.
+
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. A full 5 um top plate would add 2.6 fF to every unit, and the 1.2 um pad adds about 0.4 fF. The op-amp's Cc, C_a, C_f and C_3 keep their full metal4 plates, so their extracted values still carry that term (about 94 fF across each Cc and 25 fF across each of C_a and C_f).
 
 | Figure | Value |
 |---|---|
-| Size | 557 um x 379 um |
+| Size | 560 um x 379 um |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS (netgen) | match |
-| Extracted wiring capacitance, all nets | 8.45 pF |
+| Extracted wiring capacitance, all nets | 7.18 pF |
 
 | Net | Extracted capacitance (fF) | Largest parts (fF) |
 |---|---|---|
-| s1 | 428 | out 157, vss 105, C1 bit 4 plate 55 |
-| s2 | 398 | x3c 155, vss 93, C2 bit 4 plate 54 |
-| s3 | 121 | vss 36, x3f 25, lp 25, vcm 5 |
-| out | 905 | vss 346, s1 157 |
-| lp | 853 | vss 352, A2's nb 97, A2's z 94 |
-| x3 | 361 | vss 105, A3's nb 97, A3's z 94 |
+| s1 | 204 | vss 71, out 50, C1 bit 4 plate 14, s2 10 |
+| s2 | 177 | vss 58, x3c 44, C2 bit 4 plate 14, s1 10 |
+| s3 | 122 | vss 36, x3f 25, lp 25, vcm 5 |
+| out | 530 | vss 240, s1 50 |
+| lp | 579 | vss 197, A2's z 94, A2's nb 71 |
+| x3 | 272 | A3's z 94, A3's nb 71, vss 59 |
 
-The capacitance from s1 to out and from s2 to x3c lies across C1 and C2, and that from s3 to lp and x3f across C_a and C_f, so neither loads its summing node. What a bit's switch adds between its plate and the summing node (about 1.7 fF per finger) lies across the bit while it is off, which shrinks the trim span of the extracted loop by about 6%. Inside each op-amp, the output couples about 97 fF to nb along the fingers of the sink and about 94 fF to z along the edge of Cc.
+The capacitance from s1 to out and from s2 to x3c lies across C1 and C2, and that from s3 to lp and x3f across C_a and C_f, so neither loads its summing node. What a bit's switch and wiring add between its plate and the summing node lies across the bit while it is off, which narrows the trim span of the extracted loop. The cuts above brought these figures down as follows, on `signoff extract signoff/novif_loop.toml novif_loop`:
+
+| Extracted coupling (fF) | Full top plates, sum under the strips | Pads, sum straps in their own gaps |
+|---|---|---|
+| s1 to out | 157 | 50 |
+| s2 to x3c | 155 | 44 |
+| s1 to the five C1 bit plates | 104 | 30 |
+| s2 to the five C2 bit plates | 94 | 27 |
+| sum to plate, per switch finger of bit 4 | 1.7 | 0.43 |
+| op-amp output to nb | 97 | 71 |
+
+The fixed part was then set to 41 units, so that the trim search lands on the typical code at tt. `signoff sim signoff/novif.toml trim --corner tt,ss_cold,ff_hot` on the extracted loop gives:
+
+| Trim search on the extracted loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0 at code 12 before trim (MHz) | 5.012 | 3.979 | 6.518 |
+| Code after trim | 12 | 1 | 31 |
+| f0 after trim (MHz, limit 4.85 to 5.15) | 5.012 | 4.982 | 4.994 |
+| Q after trim | 14.83 | 14.49 | 15.79 |
+
+The bank bench on the schematic bank (`signoff sim signoff/novif.toml bank --corner ss_cold`) gives a span of 27.4% (limit at least 25%) and a largest step of 1.77%, which misses its limit of 1.7%. A step of at most 1.7% of mid-scale needs at least 44 fixed units, and 44 units put the trimmed f0 at ss_cold at 4.79 MHz on the extracted loop, so no count of fixed units meets both rows with this bank.
 
 | Q of the extracted loop at code 12 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ac bench (limit 11.5 to 17) | 14.49 | 13.77 | 15.33 |
+| ac bench (limit 11.5 to 17) | 14.83 | 13.86 | 15.78 |
 
-The stb bench is listed in the same configuration for design work, and `signoff sim signoff/novif_loop.toml stb --corner tt,ss_cold,ff_hot` gives these margins on the extracted loop, each the smaller of codes 0 and 31 as above:
+Q rose by up to 0.45 against the earlier drawing. s1 and s2 now carry less capacitance while R_3 is unchanged, which tips the balance 1/beta3 = 1/beta1 + 1/beta2 towards a higher Q.
+
+`signoff sim signoff/novif.toml stb --corner tt,ss_cold,ff_hot` on the extracted loop gives these margins, each the smaller of codes 0 and 31 as above. The integrator-inverter loop gained 1.9 degrees at ff_hot and A3's own loop lost 2.3 degrees at tt against the earlier drawing.
 
 | Phase margin on the extracted loop (deg) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A1 | at least 55 | 83.9 at 109 MHz | 90.6 at 94 MHz | 77.7 at 120 MHz |
-| A3 own loop | at least 55 | 62.8 at 215 MHz | 69.2 at 212 MHz | 67.2 at 201 MHz |
-| integrator-inverter loop | at least 45 | 58.0 at 53.2 MHz | 63.7 at 41.9 MHz | 48.9 at 66.9 MHz |
+| A1 | at least 55 | 85.2 at 113 MHz | 91.8 at 97 MHz | 79.5 at 123 MHz |
+| A3 own loop | at least 55 | 60.5 at 226 MHz | 65.9 at 223 MHz | 67.8 at 211 MHz |
+| integrator-inverter loop | at least 45 | 59.5 at 53.1 MHz | 64.8 at 41.8 MHz | 50.8 at 66.6 MHz |
 | follower | at least 55 | 88.2 at 0.48 MHz | 88.4 at 0.41 MHz | 88.0 at 0.58 MHz |
 
 The return ratio of A3's own loop crosses 0 dB twice above 50 MHz on the extracted loop, and the margin is read at the last falling crossing.
