@@ -5,7 +5,7 @@ from pathlib import Path
 
 # Capacitor array
 UNIT_SIDE = 5.0
-FIXED_UNITS = 41
+FIXED_UNITS = 44
 BITS = 5
 
 # Unit switch, repeated 2**k times for bit k

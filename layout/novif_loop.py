@@ -496,8 +496,11 @@ def opamp(layout, name="novif_opamp"):
 # Trimmed capacitor array
 UNIT_SIDE = 5.0
 PITCH_X = 6.6
-# Row pitch leaves 1.34 um of capm.11 clearance on both sides of each row's met3 islands
-PITCH_Y = 8.3
+# Rows that share a gap of sum straps are 12.3 um apart, so that each strap runs 2.65 um clear of the
+# bottom-plate strips. The strap's fringe onto them lies across C1 and C2 at every code, so it sets
+# the highest f0 that the trim reaches at ss_cold.
+PITCH_Y = 12.3
+STRAP_GAP = 2.65
 BANK_COLUMNS = 19
 BANK_ROWS = ["d1", "d2", "d1", "d2", "c1", "c2", "c2", "c1", "c2", "c1", "c1", "c2", "d2", "d1", "d2", "d1"]
 # bank: bottom-plate net, side of its buses and switches (-1 left), sum net, plate prefix
@@ -509,19 +512,25 @@ BANKS = {
 }
 SWITCH_FINGER = 4.4
 BITS = 5
-FIXED_UNITS = 41
+FIXED_UNITS = 44
 BIT_ORDER = [4, 3, 2, 1, 0]
 
+# Plate gaps hold met1 lanes that alternate vss and bit tracks, from 1 um off the capm edge. The first
+# bit lane is then 1.9 um off, which keeps its met3 stack pads 1.34 um (capm.11) clear of the units.
+LANE = 0.9
+TRACK = 0.2
+LANE_START = 1.0
+BUS_PITCH = 1.0
 
-PAD = 1.2
+PAD = 0.33
+PAD_INSET = 0.35
 
 
 def unit(canvas, x, y, pad_x, pad_y):
     """Draw the capm of one MIM unit from (x, y) and its met4 top-plate pad centred at (pad_x, pad_y).
 
-    The pad covers only the via3 array, because Magic counts met4 over capm as met4-met3 overlap on
-    top of the device (84 aF/um2, 2.6 fF on a full 5 um plate, 0.4 fF on the pad), although capm
-    screens it in silicon.
+    The pad covers one via3 only, because Magic counts met4 over capm as met4-met3 overlap on top of
+    the device, although capm screens it in silicon.
     """
     canvas.box("capm", x, y, x + UNIT_SIDE, y + UNIT_SIDE)
     pad = (pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
@@ -567,49 +576,89 @@ def bank_net(bank, slot):
     return total if slot == "sum" else f"{prefix}{slot}"
 
 
+def array_rows():
+    """List the array's rows from the bottom, each a bank (or "ring"), its slots and its lower edge.
+
+    A gap of sum straps follows from PITCH_Y. A plate gap holds the lanes of both of its rows, so its
+    height follows the number of bits in the two rows.
+    """
+    names = ["ring"] + BANK_ROWS + ["ring"]
+    slots = {bank: bank_slots(BANKS[bank][1] > 0) for bank in BANKS}
+    seen = {bank: 0 for bank in BANKS}
+    rows = []
+    for bank in names:
+        if bank == "ring":
+            rows.append([bank, [None] * BANK_COLUMNS])
+            continue
+        rows.append([bank, slots[bank][seen[bank]]])
+        seen[bank] += 1
+    bits = [len({slot for slot in row[1] if isinstance(slot, int)}) for row in rows]
+    y = 0.0
+    for r, row in enumerate(rows):
+        row.append(y)
+        if r % 2 == 0:
+            gap = PITCH_Y - UNIT_SIDE
+        elif r + 1 < len(rows):
+            gap = 2 * LANE_START + LANE * (2 * bits[r] + 2 * bits[r + 1] + 1)
+        y += UNIT_SIDE + gap
+    return rows
+
+
 def caps(layout):
     """Draw the four trimmed banks as one MIM array with a dummy ring, buses and switches.
 
     Returns the cell and its pins, each a net and the x of a met3 stub that ends on the top edge.
     """
     canvas = Canvas(layout, "novif_caps")
-    rows = ["ring"] + BANK_ROWS + ["ring"]
+    rows = array_rows()
     columns = BANK_COLUMNS + 2
     right = (columns - 1) * PITCH_X + UNIT_SIDE
-    top = (len(rows) - 1) * PITCH_Y + UNIT_SIDE
+    top = rows[-1][2] + UNIT_SIDE
     edge = top + 2.0
     bottom = -3.0
 
     # Place the bottom-plate buses on met4 and the top-plate buses on met2
     metal4 = {"out": (-4.6, -2.6), "x3c": (right + 2.6, right + 4.6), "lp": (right + 5.6, right + 7.6)}
     buses = {}
+    shields = {-1: [], 1: []}
     for side, banks, start in ((-1, ("d1", "c1"), -6.6), (1, ("d2", "c2"), right + 9.6)):
-        # Put vss nearest the switches
-        names = ["vss"] + [f"{BANKS[bank][3]}{bit}" for bank in banks for bit in BIT_ORDER]
+        # Put vss nearest the switches and a vss shield between every two plate buses
+        names = ["vss"]
+        for bit in BIT_ORDER:
+            names += [f"{BANKS[banks[0]][3]}{bit}", "shield"]
         # Keep an empty lane on each side of the sum bus
-        names[1 + BITS:1 + BITS] = [None, BANKS[banks[1]][2], None]
+        names += [None, BANKS[banks[1]][2], None]
+        for bit in BIT_ORDER:
+            names += ["shield", f"{BANKS[banks[1]][3]}{bit}"]
+        names += ["shield"]
         for k, net in enumerate(names):
-            if net:
-                buses[(side, net)] = start + side * 0.8 * (len(names) - 1 - k)
+            x = start + side * BUS_PITCH * (len(names) - 1 - k)
+            if net == "shield":
+                shields[side].append(x)
+            elif net:
+                buses[(side, net)] = x
     spans = {}
 
     def touch(key, y):
         low, high = spans.get(key, (y, y))
         spans[key] = (min(low, y), max(high, y))
 
+    taps = []
+
+    def touch_switch(key, y):
+        if key[1] == "vss":
+            taps.append((key[0], y))
+        touch(key, y)
+
     for net, (x1, x2) in metal4.items():
         canvas.box("met4", x1, bottom, x2, edge)
 
-    # Draw the rows: met3 bottom strip, units, sum straps, bit islands and met1 bit tracks
-    slots = {bank: bank_slots(BANKS[bank][1] > 0) for bank in BANKS}
-    seen = {bank: 0 for bank in BANKS}
-    for r, bank in enumerate(rows):
-        y = r * PITCH_Y
+    # Draw the rows: met3 bottom strip, units, sum straps and plate lanes
+    lane_ends = []
+    for r, (bank, row, y) in enumerate(rows):
         if bank == "ring":
-            row, plate, side = [None] * BANK_COLUMNS, "out", -1
+            plate, side = "out", -1
         else:
-            row = slots[bank][seen[bank]]
-            seen[bank] += 1
             plate, side = BANKS[bank][0], BANKS[bank][1]
         row = [None] + row + [None]
         # End the strips 0.4 um short of where the ties land on the same bus
@@ -619,11 +668,14 @@ def caps(layout):
         bus = metal4[plate]
         canvas.cuts("via3", max(bus[0], x1), y - 0.14, min(bus[1], x2), y + UNIT_SIDE + 0.14)
 
-        # Alternate the rows, so that every gap holds either two rows' sum straps or two rows' bit islands
+        # Alternate the rows, so that every gap holds either two rows' sum straps or two rows' plate lanes
         up = r % 2 == 0
-        strap = y + 5.95 if up else y - 0.95
-        island = y - 1.66 if up else y + 6.64
-        offset = -1.2 if up else 1.2
+        strap = y + UNIT_SIDE + STRAP_GAP if up else y - STRAP_GAP
+        inward = -1 if up else 1
+        edge_y = y if up else y + UNIT_SIDE
+        bits = [bit for bit in BIT_ORDER if bit in row]
+        lanes = [edge_y + inward * (LANE_START + LANE * j) for j in range(2 * len(bits) + 1)]
+        track = {bank_net(bank, bit): lanes[2 * i + 1] for i, bit in enumerate(bits)}
         reach = {}
         for c, slot in enumerate(row):
             x = c * PITCH_X
@@ -639,20 +691,19 @@ def caps(layout):
                     canvas.box("via3", x + 5.7, y + 2.4, x + 5.9, y + 2.6)
                 continue
             net = bank_net(bank, slot)
+            reach.setdefault(net, []).append(cx)
             if slot == "sum":
                 # Bring the sum plate straight out on met4 to the strap in its own gap
-                pad = y + 4.005 if up else y + 0.995
+                pad = y + UNIT_SIDE - PAD_INSET if up else y + PAD_INSET
                 unit(canvas, x, y, cx, pad)
-                canvas.box("met4", cx - 0.3, pad, cx + 0.3, strap)
-                reach.setdefault(net, []).append(cx)
+                canvas.box("met4", cx - 0.15, pad, cx + 0.15, strap)
                 continue
-            # Lift a bit plate to an island in the other gap and drop it on met2 to its track
-            px = cx + offset
-            pad = y + 0.995 if up else y + 4.005
-            unit(canvas, x, y, px, pad)
-            canvas.box("met4", px - 0.3, pad, px + 0.3, island)
-            canvas.stack("met2", "met4", px - 0.3, island - 0.3, px + 0.3, island + 0.3)
-            reach.setdefault(net, []).append(px)
+            # Lift a bit plate across the nearer lanes and drop it onto its own track
+            pad = y + PAD_INSET if up else y + UNIT_SIDE - PAD_INSET
+            unit(canvas, x, y, cx, pad)
+            ty = track[net]
+            canvas.box("met4", cx - 0.15, pad, cx + 0.15, ty)
+            canvas.stack("met1", "met4", cx - 0.3, ty - 0.3, cx + 0.3, ty + 0.3)
         if bank == "ring":
             continue
 
@@ -661,28 +712,31 @@ def caps(layout):
         edge_x = -1.64 if side < 0 else right + 1.64
         bx = buses[(side, total)]
         far = max(reach[total]) if side < 0 else min(reach[total])
-        canvas.box("met4", min(edge_x, far) - 0.3, strap - 0.25, max(edge_x, far) + 0.3, strap + 0.25)
+        canvas.box("met4", min(edge_x, far) - 0.3, strap - 0.15, max(edge_x, far) + 0.3, strap + 0.15)
         canvas.stack("met1", "met4", edge_x - 0.3, strap - 0.3, edge_x + 0.3, strap + 0.3)
         canvas.box("met1", min(bx, edge_x) - 0.2, strap - 0.2, max(bx, edge_x) + 0.2, strap + 0.2)
         canvas.stack("met1", "met2", bx - 0.2, strap - 0.2, bx + 0.2, strap + 0.2)
         touch((side, total), strap)
 
-        # Put the bit tracks under the strip on the side of their islands
-        order = [bank_net(bank, slot) for slot in (4, 3, 2, 1, 0) if bank_net(bank, slot) in reach]
-        for k, net in enumerate(order):
-            ty = y + 0.6 + 0.8 * k if up else y + 4.4 - 0.8 * k
+        # Run each bit track to its bus, and a vss lane on both sides of it across the whole row
+        for net, ty in track.items():
             bx = buses[(side, net)]
             touch((side, net), ty)
-            far = max(reach[net]) if side < 0 else min(reach[net])
-            canvas.box("met1", min(bx, far) - 0.2, ty - 0.2, max(bx, far) + 0.2, ty + 0.2)
+            far = max(reach[net]) + 0.3 if side < 0 else min(reach[net]) - 0.3
+            canvas.box("met1", min(bx, far) - 0.2, ty - TRACK / 2, max(bx, far) + 0.2, ty + TRACK / 2)
             canvas.stack("met1", "met2", bx - 0.2, ty - 0.2, bx + 0.2, ty + 0.2)
-            for px in reach[net]:
-                canvas.box("met2", px - 0.15, min(ty, island), px + 0.15, max(ty, island))
-                canvas.stack("met1", "met2", px - 0.2, ty - 0.2, px + 0.2, ty + 0.2)
+        vx = buses[(side, "vss")]
+        far = right + 0.5 if side < 0 else -0.5
+        for ty in lanes[::2]:
+            touch((side, "vss"), ty)
+            lane_ends.append((side, ty))
+            canvas.box("met1", min(vx, far) - 0.2, ty - TRACK / 2, max(vx, far) + 0.2, ty + TRACK / 2)
+            for x in shields[side]:
+                canvas.stack("met1", "met2", x - 0.2, ty - 0.2, x + 0.2, ty + 0.2)
 
     # Stack each side's switches and ties, the c bank in the middle band and the d bank around it
     gates = {}
-    middle = (5 * PITCH_Y, 13 * PITCH_Y)
+    middle = (rows[5][2], rows[13][2])
     for side, (inner, outer) in ((-1, ("c1", "d1")), (1, ("c2", "d2"))):
         plates = [x for (s, _), x in buses.items() if s == side]
         near = min(plates) if side < 0 else max(plates)
@@ -698,7 +752,13 @@ def caps(layout):
         starts = (0.5, middle[0] + 0.5, middle[1] + 1.5)
         for group, y in zip(plan, starts):
             for bank, bit in group:
-                y = switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch)
+                y = switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch_switch)
+
+    # Join the vss lanes to their bus, except where a switch's vss tap lands beside them
+    for side, ty in lane_ends:
+        if all(abs(ty - y) > 0.8 for s, y in taps if s == side):
+            vx = buses[(side, "vss")]
+            canvas.stack("met1", "met2", vx - 0.2, ty - 0.2, vx + 0.2, ty + 0.2)
 
     # Draw each met2 bus over its own joins, and bring the external ones up to the top edge as met3 stubs
     pins = []
@@ -709,6 +769,13 @@ def caps(layout):
         if external:
             canvas.stack("met2", "met3", x - 0.25, edge - 0.5, x + 0.25, edge)
             pins.append((net, x))
+
+    # Run every shield over the whole height of its side's plate buses
+    for side, xs in shields.items():
+        low = min(spans[key][0] for key in buses if key[0] == side) - 0.4
+        high = max(spans[key][1] for key in buses if key[0] == side) + 0.4
+        for x in xs:
+            canvas.box("met2", x - TRACK / 2, low, x + TRACK / 2, high)
     for net, (x1, x2) in metal4.items():
         x = (x1 + x2) / 2
         canvas.stack("met3", "met4", x - 0.3, edge - 0.6, x + 0.3, edge)
@@ -772,7 +839,7 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
 # Resistor array at w = 1.41, left to right: name, top net, bottom net, length; None is a dummy
 RESISTOR_PITCH = 2.7
 UNIT_LENGTH = 42.2
-R3_SEGMENT = 154 / 4
+R3_SEGMENT = 110 / 4
 RESISTORS = [
     None,
     ("xrq1", "out", "q1", UNIT_LENGTH), ("xrq2", "q2", "q1", UNIT_LENGTH),
@@ -792,7 +859,7 @@ RESISTORS = [
     None,
 ]
 # R_3 legs at w = 0.35, each a serpentine of equal segments
-LEGS = [("g4", 115, 5), ("g3", 231, 10), ("g2", 462, 20)]
+LEGS = [("g4", 98, 5), ("g3", 106, 5), ("g2", 212, 10)]
 LEG_PITCH = 2.2
 
 

@@ -76,65 +76,89 @@ Both plots are drawn by `doc/plot.py` from the trim and stb benches on the schem
 
 ![The drawn loop](doc/novif_loop.png)
 
-The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode's pairs in the middle and a dummy finger at both ends of every row. The sinks' drain strips carry metal1 only over their lowest micrometre, where out leaves, so that the output faces the nb gates on li alone. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units around it. C1 and C2 take the eight middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take four rows above and four below, and within each bank every bit's units are placed symmetrically about the middle column. Each bank has 41 fixed units and so four spare units, which are tied like the dummies. One faces bit 0 across the bank's centre, two sit in opposite corners, and the fourth is mirrored between C1 and C2, so that the fixed units of the two banks together are centred on the array.
+The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode's pairs in the middle and a dummy finger at both ends of every row. The sinks' drain strips carry metal1 only over their lowest micrometre, where out leaves, so that the output faces the nb gates on li alone. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units around it. C1 and C2 take the eight middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take four rows above and four below, and within each bank every bit's units are placed symmetrically about the middle column. Each bank has 44 fixed units and one spare unit, which faces bit 0 across the bank's centre and is tied like the dummies.
 
-Each row shares one metal3 strip as the bottom plate of its bank (out, x3c or lp). Every top plate is contacted by a 1.2 um metal4 pad over a 3 x 3 via3 array at one edge of its unit, and the rows alternate, so that each gap between two rows holds either the summing-node straps of both rows or the bit islands of both rows. A fixed unit's pad joins a metal4 strap in its summing gap, which runs to a metal3 island beside the array and on to the bank's sum bus on metal1. A bit unit's pad is lifted to a metal3 island in the other gap and dropped on metal2 to a metal1 track under its own strip. The sum wiring therefore never runs under the top-plate strips or beside the bit tracks. Each bank's switches and ties sit beside the array on the side of its summing node. Every switch takes its sum strips out on metal1 at the top of its fingers and its plate strips at the bottom, and the two strips meet on li only.
+Each row shares one metal3 strip as the bottom plate of its bank (out, x3c or lp). Every top plate is contacted by a 0.33 um metal4 pad over a single via3 near one edge of its unit. The rows alternate, so that each gap between two rows holds either the summing-node straps of both rows or the plate lanes of both rows. A fixed unit's pad joins a 0.3 um metal4 strap in its summing gap, 2.65 um clear of the strips, which runs to a metal3 island beside the array and on to the bank's sum bus on metal1. A plate gap holds metal1 lanes at a pitch of 0.9 um that alternate between vss and the row's bit tracks, so that every bit track has vss on both sides and no strip above it. A bit unit's pad is carried on metal4 across the nearer lanes and dropped onto its own track. The tracks and the vss lanes run out to metal2 buses beside the array, where a vss shield lies between every two plate buses. Each bank's switches and ties sit beside the array on the side of its summing node. Every switch takes its sum strips out on metal1 at the top of its fingers and its plate strips at the bottom, and the two strips meet on li only.
 
-The 1.41 um resistors (R_K, the 14 R_Q segments, R_O1, R_O2, R_a, R_f and R_3 as four segments of 38.5 um) are one interleaved array with a dummy at each end, and the three R_3 legs are serpentines of 23.1 um segments in a 0.35 um array with their switches on the s3 side. C_a and C_f have their bottom plates on lp and x3f, and C_3 on vss. Every block reaches the op-amps through one channel of metal2 tracks, in which s1, s2 and s3 each have a track with two empty tracks on either side.
+The 1.41 um resistors (R_K, the 14 R_Q segments, R_O1, R_O2, R_a, R_f and R_3 as four segments of 27.5 um) are one interleaved array with a dummy at each end. The three R_3 legs are serpentines of about 20 um segments in a 0.35 um array with their switches on the s3 side. C_a and C_f have their bottom plates on lp and x3f, and C_3 on vss. Every block reaches the op-amps through one channel of metal2 tracks, in which s1, s2 and s3 each have a track with two empty tracks on either side.
 
-Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. A full 5 um top plate would add 2.6 fF to every unit, and the 1.2 um pad adds about 0.4 fF. The op-amp's Cc, C_a, C_f and C_3 keep their full metal4 plates, so their extracted values still carry that term (about 94 fF across each Cc and 25 fF across each of C_a and C_f).
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. A full 5 um top plate would add 2.6 fF to every unit, and the 0.33 um pad adds about 0.15 fF. The op-amp's Cc, C_a, C_f and C_3 keep their full metal4 plates, so their extracted values still carry that term (about 94 fF across each Cc and 25 fF across each of C_a and C_f).
 
 | Figure | Value |
 |---|---|
-| Size | 560 um x 379 um |
+| Size | 554 um x 520 um |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS (netgen) | match |
-| Extracted wiring capacitance, all nets | 7.18 pF |
+| Extracted wiring capacitance, all nets | 7.78 pF |
 
 | Net | Extracted capacitance (fF) | Largest parts (fF) |
 |---|---|---|
-| s1 | 204 | vss 71, out 50, C1 bit 4 plate 14, s2 10 |
-| s2 | 177 | vss 58, x3c 44, C2 bit 4 plate 14, s1 10 |
+| s1 | 193 | vss 99, out 20, C1 bit 4 plate 12, s2 8 |
+| s2 | 166 | vss 86, x3c 15, C2 bit 4 plate 12, s1 8 |
 | s3 | 122 | vss 36, x3f 25, lp 25, vcm 5 |
-| out | 530 | vss 240, s1 50 |
-| lp | 579 | vss 197, A2's z 94, A2's nb 71 |
+| out | 433 | vss 311, s1 20 |
+| lp | 536 | vss 222, A2's z 94, A2's nb 71 |
 | x3 | 272 | A3's z 94, A3's nb 71, vss 59 |
 
-The capacitance from s1 to out and from s2 to x3c lies across C1 and C2, and that from s3 to lp and x3f across C_a and C_f, so neither loads its summing node. What a bit's switch and wiring add between its plate and the summing node lies across the bit while it is off, which narrows the trim span of the extracted loop. The cuts above brought these figures down as follows, on `signoff extract signoff/novif_loop.toml novif_loop`:
+The capacitance from s1 to out and from s2 to x3c lies across C1 and C2, and that from s3 to lp and x3f across C_a and C_f, so neither loads its summing node. What a bit's switch and wiring add between its plate and the summing node lies across the bit while it is off. Two plates of one bank that couple lie across C1 or C2 whenever one bit is on and the other off, which makes the steps uneven, and a plate's coupling to the bank's top lies across the bank while its bit is on. A plate's capacitance to vss lands on the summing node only while its bit is on, and the R_3 legs follow it. The cuts so far brought these figures down as follows, on `signoff extract signoff/novif_loop.toml novif_loop`:
 
-| Extracted coupling (fF) | Full top plates, sum under the strips | Pads, sum straps in their own gaps |
-|---|---|---|
-| s1 to out | 157 | 50 |
-| s2 to x3c | 155 | 44 |
-| s1 to the five C1 bit plates | 104 | 30 |
-| s2 to the five C2 bit plates | 94 | 27 |
-| sum to plate, per switch finger of bit 4 | 1.7 | 0.43 |
-| op-amp output to nb | 97 | 71 |
+| Extracted coupling (fF) | Full top plates, sum under the strips | Pads, sum straps in their own gaps | Shielded plate lanes |
+|---|---|---|---|
+| s1 to out | 157 | 50 | 20 |
+| s2 to x3c | 155 | 44 | 15 |
+| s1 to the five C1 bit plates | 104 | 30 | 27 |
+| s2 to the five C2 bit plates | 94 | 27 | 25 |
+| sum to plate, per switch finger of bit 4 | 1.7 | 0.43 | 0.37 |
+| op-amp output to nb | 97 | 71 | 71 |
 
-The fixed part was then set to 41 units, so that the trim search lands on the typical code at tt. `signoff sim signoff/novif.toml trim --corner tt,ss_cold,ff_hot` on the extracted loop gives:
+The plate lanes replaced bit tracks that ran side by side under each row's strip. They change the plate couplings as follows, where a row that names no bit sums every pair or every plate of the bank:
+
+| Extracted plate coupling (fF) | C1 before | C1 after | C2 before | C2 after |
+|---|---|---|---|---|
+| Bit 3 plate to bit 4 plate | 33.7 | 1.2 | 34.1 | 0.9 |
+| Bit 2 plate to bit 3 plate | 25.9 | 1.2 | 26.3 | 0.8 |
+| Bit 1 plate to bit 2 plate | 12.5 | 1.3 | 12.6 | 0.9 |
+| Plate to plate, all pairs | 82.4 | 6.5 | 84.4 | 4.8 |
+| Plates to the top (out or x3c) | 78.6 | 27.4 | 70.1 | 18.8 |
+| Plates to vss | 97.2 | 267.9 | 89.7 | 265.5 |
+
+The plate-to-plate sums of the load dummies D1 and D2 fell from 109 and 106 fF to 4.9 and 4.2 fF.
+
+Only what lies across C1 and C2 at code 0 sets f0 at the low end of the trim range, where every plate is tied to the top, so the plate lanes hardly move it. The wider summing gaps and the smaller pads took 29 fF off s1 to out and 29 fF off s2 to x3c, which brought the trimmed f0 at ss_cold to 4.856 MHz with 44 fixed units. The bank bench `signoff sim signoff/novif.toml bank --corner tt,ss_cold,ff_hot` gives:
+
+| Bank bench on the schematic bank | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Trim span (%) | at least 25 | 26.05 | 26.05 | 26.05 |
+| Largest trim step (%) | at most 1.7 | 1.681 | 1.681 | 1.681 |
+| Largest w0 Ron C of a bit (mrad) | at most 5 | 0.73 | 3.85 | 0.42 |
+
+`signoff sim signoff/novif.toml trim --corner tt,ss_cold,ff_hot` on the extracted loop gives:
 
 | Trim search on the extracted loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0 at code 12 before trim (MHz) | 5.012 | 3.979 | 6.518 |
-| Code after trim | 12 | 1 | 31 |
-| f0 after trim (MHz, limit 4.85 to 5.15) | 5.012 | 4.982 | 4.994 |
-| Q after trim | 14.83 | 14.49 | 15.79 |
+| f0 at code 12 before trim (MHz) | 4.926 | 3.888 | 6.442 |
+| Code after trim | 11 | 0 | 30 |
+| f0 after trim (MHz, limit 4.85 to 5.15) | 5.003 | 4.856 | 4.978 |
+| Q after trim | 14.50 | 13.38 | 14.95 |
 
-The bank bench on the schematic bank (`signoff sim signoff/novif.toml bank --corner ss_cold`) gives a span of 27.4% (limit at least 25%) and a largest step of 1.77%, which misses its limit of 1.7%. A step of at most 1.7% of mid-scale needs at least 44 fixed units, and 44 units put the trimmed f0 at ss_cold at 4.79 MHz on the extracted loop, so no count of fixed units meets both rows with this bank.
+Note that ss_cold sits at code 0 only 0.12% inside its limit. With 43 fixed units the same search gives 4.959 MHz at code 0 for ss_cold and 4.978 MHz at code 31 for ff_hot, but the largest step grows to 1.709%, which misses its limit.
 
-| Q of the extracted loop at code 12 | tt | ss_cold | ff_hot |
+The plate lanes added about 95 fF to s1 and to s2 at the typical code, which raised Q at code 12 at tt from 14.8 to about 16 with R_3 at 154 um. R_3 is therefore 110 um long, and its legs (w = 0.35) are 98, 106 and 212 um, which holds Q within 0.5% across the codes. Leg 3 is nearly as strong as leg 4, because the tracks of bits 3 and 2 carry more capacitance to vss than their share of the switches. Note that the schematic alone, without the drawn wiring, now gives Q = 12.55 at code 12 at tt. `signoff sim signoff/novif.toml ac --corner tt --samples 0 --at code=0,12,31` and the same bench at the three corners give:
+
+| Q of the extracted loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ac bench (limit 11.5 to 17) | 14.83 | 13.86 | 15.78 |
+| Code 0 | 14.09 | | |
+| Code 12 (limit 11.5 to 17, at tt 13 to 15) | 14.12 | 13.17 | 15.07 |
+| Code 31 | 14.18 | | |
+| Code 12, 30 mismatch samples | 13.53 to 14.91 | 12.68 to 14.07 | 14.33 to 15.77 |
 
-Q rose by up to 0.45 against the earlier drawing. s1 and s2 now carry less capacitance while R_3 is unchanged, which tips the balance 1/beta3 = 1/beta1 + 1/beta2 towards a higher Q.
-
-`signoff sim signoff/novif.toml stb --corner tt,ss_cold,ff_hot` on the extracted loop gives these margins, each the smaller of codes 0 and 31 as above. The integrator-inverter loop gained 1.9 degrees at ff_hot and A3's own loop lost 2.3 degrees at tt against the earlier drawing.
+`signoff sim signoff/novif.toml stb --corner tt,ss_cold,ff_hot` on the extracted loop gives these margins, each the smaller of codes 0 and 31 as above.
 
 | Phase margin on the extracted loop (deg) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A1 | at least 55 | 85.2 at 113 MHz | 91.8 at 97 MHz | 79.5 at 123 MHz |
-| A3 own loop | at least 55 | 60.5 at 226 MHz | 65.9 at 223 MHz | 67.8 at 211 MHz |
-| integrator-inverter loop | at least 45 | 59.5 at 53.1 MHz | 64.8 at 41.8 MHz | 50.8 at 66.6 MHz |
+| A1 | at least 55 | 86.4 at 104 MHz | 92.6 at 121 MHz | 80.5 at 115 MHz |
+| A3 own loop | at least 55 | 62.5 at 215 MHz | 68.1 at 212 MHz | 68.1 at 200 MHz |
+| integrator-inverter loop | at least 45 | 60.1 at 50.8 MHz | 65.1 at 40.1 MHz | 51.7 at 63.5 MHz |
 | follower | at least 55 | 88.2 at 0.48 MHz | 88.4 at 0.41 MHz | 88.0 at 0.58 MHz |
 
 The return ratio of A3's own loop crosses 0 dB twice above 50 MHz on the extracted loop, and the margin is read at the last falling crossing.
