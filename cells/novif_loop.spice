@@ -5,37 +5,37 @@
 * lossy integrator A1 (bandpass output)
 xa1 vdd vss vcm s1 a1o ib1 en enb novif_opamp
 * 9k on chip with the 1k source sets K = w0
-xrk in s1 vss sky130_fd_pr__res_high_po w=1.41 l=37.87
+xrk in s1 vss sky130_fd_pr__res_high_po w=1.41 l=37.5
 * R_Q = 14 unit segments of 10k, so Q = 14 rests on a ratio of identical units
-xrq1 out q1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq4 q3 q4 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq5 q4 q5 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq6 q5 q6 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq7 q6 q7 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq8 q7 q8 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq9 q8 q9 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq10 q9 q10 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq11 q10 q11 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrq14 q13 s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrq1 out q1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq4 q3 q4 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq5 q4 q5 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq6 q5 q6 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq7 q6 q7 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq8 q7 q8 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq9 q8 q9 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq10 q9 q10 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq11 q10 q11 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrq14 q13 s1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 * C1, trimmed
 xc1 out s1 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 * R_O1 closes the resonator from lp
-xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 
 * non-inverting integrator A2, summing at its + input
 xa2 vdd vss s2 vcm lp ib2 en enb novif_opamp
-xro2 out s2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xro2 out s2 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 * C2, trimmed, returned from A3 so that A3's lag becomes lead in this loop
 xc2 x3c s2 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
 
 * unity inverter A3
 xa3 vdd vss vcm s3 x3 ib3 en enb novif_opamp
-xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xra lp s3 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
+xrf x3f s3 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 * C_a and C_f hold the inverter's feedback factor at 1/2 against the capacitance of s3
 * bottom plates on lp and x3f, the low-impedance sides
 xca s3 lp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

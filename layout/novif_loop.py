@@ -838,12 +838,12 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
 
 # Resistor array at w = 1.41, left to right: name, top net, bottom net, length; None is a dummy
 RESISTOR_PITCH = 2.7
-UNIT_LENGTH = 42.2
+UNIT_LENGTH = 41.8
 R3_SEGMENT = 110 / 4
 RESISTORS = [
     None,
     ("xrq1", "out", "q1", UNIT_LENGTH), ("xrq2", "q2", "q1", UNIT_LENGTH),
-    ("xrk", "s1", "in", 37.87),
+    ("xrk", "s1", "in", 37.5),
     ("xrq3", "q2", "q3", UNIT_LENGTH), ("xrq4", "q4", "q3", UNIT_LENGTH),
     ("xro1", "s1", "lp", UNIT_LENGTH),
     ("xrq5", "q4", "q5", UNIT_LENGTH), ("xrq6", "q6", "q5", UNIT_LENGTH),
