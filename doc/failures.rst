@@ -68,3 +68,13 @@ C_a and C_f drawn with the bottom plate on s3
 ---------------------------------------------
 
 The first repair changed the comment of C_a and C_f but left their terminals in the old order, so the netlist still put the metal3 bottom plates on s3. The schematic simulation cannot see the order. It was found while the loop was drawn, because LVS compares the plates of a MIM in order. Both are now netlisted with s3 first, as the top plate.
+
+Extracted capacitance across the trim banks
+-------------------------------------------
+
+The first drawn loop gave f0 = 4.52 MHz at code 12 at tt against 5.005 MHz on the schematic, so the 5 MHz tone read 13.3 dB and trim ended at 4.54 MHz at ss_cold. Removing groups of extracted capacitors from the ac deck located the cause: s1 to out (157 fF) and s2 to x3c (155 fF), which lie across C1 and C2, the summing-node straps beside each switch finger (1.7 fF per finger), and the bit plates' tracks, which ran side by side under the strips so that neighbouring plates coupled by up to 34 fF. A plate coupling lies across the bank whenever one of the two bits is on and the other off, which also made the steps uneven (0.9% and 2% around code 12). The unit top plates are now contacted by small pads, the summing-node straps run in their own gaps, and every bit track has a vss lane on both sides. s1 to out fell to 20 fF and the plate pairs to about 1 fF. A first re-centring at 41 fixed units reached 5 MHz but made the largest step 1.77%, above 1.7%, so the bank is back at 44 units and the 10 kOhm units are 1% shorter, which moves f0 up at every corner.
+
+Q above 15 on the extracted loop
+--------------------------------
+
+The shielded plate tracks nearly tripled each plate's capacitance to vss, which lands on the summing node while its bit is on, and the wiring added about 100 fF to vss on s1 and s2. With R_3 at 154 um, Q at code 12 rose to about 16 on the extracted loop. R_3 is now 110 um, and the legs (98, 106 and 212 um) are no longer binary, because bits 3 and 2 add more capacitance to vss through their tracks than their share of the switches. The schematic alone now gives a lower Q (12.55 at code 12 at tt), since R_3 is set against the drawn wiring.
