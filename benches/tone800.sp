@@ -14,22 +14,23 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 set wr_singlescale
 set wr_vecnames
 save out src mid
-+ xdut.xopen.xloop.xc1.plate0 xdut.xopen.xloop.xc1.plate1 xdut.xopen.xloop.xc1.plate2 xdut.xopen.xloop.xc1.plate3 xdut.xopen.xloop.xc1.plate4
-+ xdut.xopen.xloop.xc2.plate0 xdut.xopen.xloop.xc2.plate1 xdut.xopen.xloop.xc2.plate2 xdut.xopen.xloop.xc2.plate3 xdut.xopen.xloop.xc2.plate4
-+ xdut.xopen.xloop.xd1.plate0 xdut.xopen.xloop.xd1.plate1 xdut.xopen.xloop.xd1.plate2 xdut.xopen.xloop.xd1.plate3 xdut.xopen.xloop.xd1.plate4
-+ xdut.xopen.xloop.xd2.plate0 xdut.xopen.xloop.xd2.plate1 xdut.xopen.xloop.xd2.plate2 xdut.xopen.xloop.xd2.plate3 xdut.xopen.xloop.xd2.plate4
++ xdut.xopen.xloop.xc1_plate0 xdut.xopen.xloop.xc1_plate1 xdut.xopen.xloop.xc1_plate2 xdut.xopen.xloop.xc1_plate3 xdut.xopen.xloop.xc1_plate4
++ xdut.xopen.xloop.xc2_plate0 xdut.xopen.xloop.xc2_plate1 xdut.xopen.xloop.xc2_plate2 xdut.xopen.xloop.xc2_plate3 xdut.xopen.xloop.xc2_plate4
++ xdut.xopen.xloop.xd1_plate0 xdut.xopen.xloop.xd1_plate1 xdut.xopen.xloop.xd1_plate2 xdut.xopen.xloop.xd1_plate3 xdut.xopen.xloop.xd1_plate4
++ xdut.xopen.xloop.xd2_plate0 xdut.xopen.xloop.xd2_plate1 xdut.xopen.xloop.xd2_plate2 xdut.xopen.xloop.xd2_plate3 xdut.xopen.xloop.xd2_plate4
 tran 1n 12u 0 1n
 let vin = v(src) - v(mid)
 wrdata tone.txt v(out) vin
 
 * Find the lowest and highest plate voltage
 * A plate below about -0.3 V would forward-bias its switch's drain junction.
+* The plates are named as in the extracted loop, which this record simulates.
 let plate_min_v = 10
 let plate_max_v = -10
 foreach bank xc1 xc2 xd1 xd2
   foreach bit 0 1 2 3 4
-    let low = vecmin(v(xdut.xopen.xloop.{$bank}.plate{$bit}))
-    let high = vecmax(v(xdut.xopen.xloop.{$bank}.plate{$bit}))
+    let low = vecmin(v(xdut.xopen.xloop.{$bank}_plate{$bit}))
+    let high = vecmax(v(xdut.xopen.xloop.{$bank}_plate{$bit}))
     if low < plate_min_v
       let plate_min_v = low
     end

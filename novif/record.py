@@ -78,6 +78,17 @@ def parse(lines):
     return benches, rows, netlist
 
 
+def describe(netlist):
+    """signoff's note on the netlists, as a sentence."""
+    found = re.match(r"Schematic of (.*)", netlist)
+    if not found:
+        raise SystemExit(f"record: no netlist note in the log ({netlist!r})")
+    if "novif_loop" in found[1].split(", "):
+        return f"The run simulated {found[1]} on their schematics."
+    return (f"The run simulated {found[1]} on their schematics, and the resonator loop, with its "
+            f"op-amps and trim banks, extracted from its layout.")
+
+
 def table(entries):
     names = []
     for _, values in entries:
@@ -97,12 +108,14 @@ def write(name, log, command, plain):
         raise SystemExit(f"record: {log} holds no figures")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # Ignore the documents and this writer, which no run reads
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.splitlines()
+    dirty = [line for line in changed if not re.match(r".. (doc/|README\.md|signoff/pending|novif/record\.py)", line)]
     state = f"{commit} with uncommitted changes" if dirty else commit
     lines = [title, "=" * len(title), "", intro, "",
              f"Written by ``novif/record.py`` from ``{command}`` at commit {state} on {date.today()}. "
-             f"{netlist}.", ""]
+             f"{describe(netlist)}", ""]
     summary = Path(plain).read_text().strip().splitlines()
     if not summary or not summary[-1].startswith("modelcheck:"):
         raise SystemExit(f"record: {plain} has no modelcheck summary")
