@@ -1,8 +1,7 @@
 NOVIF supply ramp with en high
 .include ../cells/novif.spice
 
-* ramp time, which make ramp steps
-.param ramp=1u
+.include ramp.inc
 .csparam settle = {ramp + 30u}
 .csparam supply = {vdd}
 .param ramp_end = {ramp}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from novif.spice import ROOT
 
-FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*)( mismatch)?: (\w+=.*)$")
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[-\w.+]+)*)( mismatch)?: (\w+=.*)$")
 ROW = re.compile(r"^row \w+, ")
 NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in")
 
