@@ -68,11 +68,12 @@ clean:
 define record
 	@mkdir -p build/records doc/records
 	@echo "signoff sim $(2)"
+	@$(PYTHON) -m novif.record --stamp > build/records/$(1).commit
 	@signoff sim $(2) -j $(CORES) --out build/records/$(1) > build/records/$(1).log 2>&1; status=$$?; \
 		cat build/records/$(1).log; test $$status -le 1
 	@$(PYTHON) -m novif.modelcheck build/records/$(1) $(CORES) > build/records/$(1).plain 2>&1; status=$$?; \
 		tail -1 build/records/$(1).plain; test $$status -le 1
-	$(PYTHON) -m novif.record $(3) build/records/$(1).log "signoff sim $(2)" build/records/$(1).plain > $(4)
+	$(PYTHON) -m novif.record $(3) build/records/$(1).log "signoff sim $(2)" build/records/$(1).plain build/records/$(1).commit > $(4)
 	@echo "wrote $(4)"
 endef
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and arithmetic on small linear models, and the plan was changed where a finding showed a fault. This table carries each finding forward with the test or run that now covers it. A run named ``signoff run`` is ``signoff run signoff/novif.toml``, which ``make test`` and CI run, and its figures come from the schematic until the loop is drawn.
+The plan was reviewed before any design work, by reading and arithmetic on small linear models, and the plan was changed where a finding showed a fault. This table carries each finding forward with the test or run that now covers it. A run named ``signoff run`` is ``signoff run signoff/novif.toml``, which ``make test`` and CI run, and since the loop is drawn its figures come from the extracted loop with the bias block and the reference on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work, by reading and arithmetic on small
      - Probes for the stability bench cannot sit inside ``novif_loop`` or ``novif_vref``, because sign-off drops a deck's copies of listed cells, an ideal source inside a cell fails LVS, and the extracted netlist has no probes.
      - serious
      - Each break is a pair of ports (a1o/out, x3/x3f, x3/x3c, vfo/vcm). ``novif_open`` keeps the pairs apart, ``novif`` joins them, and the stb deck probes between the pairs.
-     - stb bench in ``signoff run`` at tt, ss_cold and ff_hot on the schematic. The run on the extracted loop waits for the layout.
+     - stb bench in ``signoff run`` at tt, ss_cold and ff_hot on the extracted loop.
    * - 2
      - Return ratios that enclose the Q = 14 resonator cross 0 dB near f0 with a few degrees, so a first-crossing measure fails pm_a3 and pm_loop on a stable circuit.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before any design work, by reading and arithmetic on small
      - The integrator-inverter loop misses 45 degrees with a zero at 1.5 GBW, most of all at ff_hot, where the MIM Cc shrinks and GBW rises while the second pole does not.
      - serious
      - C_a and C_f (0.5 pF) swamp the capacitance of s3. The op-amp's compensation was sized in the resonator at ff_hot with the trim at code 31. R_3 lowers A3's feedback factor, which also moves the loop's crossover down.
-     - pm_loop and pm_a3 rows in ``signoff run`` at every corner, each the smaller of codes 0 and 31: pm_loop 66.8, 71.2 and 59.2 degrees at tt, ss_cold and ff_hot.
+     - pm_loop and pm_a3 rows in ``signoff run`` at every corner, each the smaller of codes 0 and 31: pm_loop 60.1, 65.1 and 51.7 degrees at tt, ss_cold and ff_hot on the extracted loop (66.8, 71.2 and 59.2 on the first netlist).
    * - 4
      - The 5-bit bank with steps under 1.7% reaches a capacitance ratio of at most 1.716 against 1.74 needed at the locked corners, and about 1.98 at the passive extremes against the opposite temperature.
      - serious
      - Identical 5 um MIM units everywhere, typical point at code 12 (0.94 of mid-scale), GBW near 200 MHz at typical. The crossings of passives against temperature are run outside CI.
-     - trim bench in ``signoff run``: f0 after trim -1.81% at ss_cold (code 0, the end of the range), +0.61% at ff_hot (code 30). The crossing runs are not done yet and are listed in ``signoff/pending``.
+     - trim bench in ``signoff run`` on the extracted loop: f0 after trim -2.06% at ss_cold (code 0, the end of the range), +0.44% at ff_hot (code 30). The crossings are recorded in ``doc/crossings.rst``.
    * - 5
      - Plain successive approximation can end a whole step from the best code.
      - minor
@@ -46,12 +46,12 @@ The plan was reviewed before any design work, by reading and arithmetic on small
      - A3's GBW counts twice in Q, so a 5% error on A3 moves Q by about 4.5%.
      - minor
      - A3 sits in the middle of the op-amp row in the layout.
-     - q_mismatch row with 30 samples in ``signoff run``: Q from 12.47 to 16.76 on the schematic. The layout is not drawn yet.
+     - q_mismatch row with 30 samples in ``signoff run``: Q from 13.33 to 14.89 on the extracted loop, with A3 drawn between A1 and A2.
    * - 8
      - The Q budget at typical was optimistic, with switch loss and the zero's lead to be bought back by A0 and GBW.
      - serious
      - A0 of at least 70 dB in circuit and GBW near 200 MHz. ``make opamp`` measures 70.9 dB and 211 MHz at tt in A3's load. The first full runs showed that Q lands high, not low, and that cause is recorded in the failure record.
-     - q_typ row in ``signoff run``: 14.14 at tt.
+     - q_typ row in ``signoff run``: 14.16 at tt on the extracted loop.
    * - 9
      - Noise on vcm exceeded its share with a 20 uA follower tail into 20 pF.
      - minor
@@ -66,4 +66,125 @@ The plan was reviewed before any design work, by reading and arithmetic on small
      - Rows stated on the schematic are judged on the extracted loop once it is drawn.
      - minor
      - Each bench log and the README name the netlist of every figure.
-     - README results table, and the netlist column of ``build/signoff/novif/spec/values.csv``.
+     - README results table. signoff/novif.toml gives novif_loop its layout, so every bench simulates the extracted loop, and signoff's netlist column reads "schematic" because novif_bias and novif_vref are not drawn.
+
+Review of the first netlist
+---------------------------
+
+The first transistor netlist was read device by device and its benches were rerun. Each finding below is carried forward with its repair and the run that now covers it. Figures are from the extracted loop (``signoff/novif.toml`` takes the drawn loop) unless they are marked as schematic, and every record named is described under "Records outside CI" in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - N1
+     - An off trim plate floats at 0.16 to 0.23 V, set by leakage, and the ac bench's operating point converges only by source stepping.
+     - serious
+     - Each off plate is tied to the top of its own bank by a minimum lvt device on the inverted bit, which the trim buffers now also drive.
+     - Every off plate sits within 5 mV of its bank's top in the operating point. ``make tone800`` (``doc/records/tone800.rst``) gives THD and the lowest and highest plate voltage at 800 mVpp output. The operating points converge by gmin stepping, not directly, and stb at ff_hot falls back on a transient for 8 of 16 points at code 31. That part is unmet and listed in ``signoff/pending`` (operating-point), with three attempts in the failure record.
+   * - N2
+     - The op-amps' unity-gain frequency spreads by 12% (sigma), and Q over 30 samples spans 12.47 to 16.76.
+     - serious
+     - Each op-amp's current copy is built from matched units: the bias block's output for it is four 20 um x 4 um pfet units at 40 uA, and every device on the op-amp's nb (diode, tail, sink, cascode replica) is built from one 10 um x 2 um nfet unit, drawn as one common-centroid row with end dummies.
+     - q_mismatch in ``signoff run``: Q over 30 samples at tt from 13.33 to 14.89 on the extracted loop, against 12.47 to 16.76 on the first netlist. With the beta multiplier's mismatch removed in a scratch run, each op-amp's current spreads by 1.0% (sigma), against 3.2% before.
+   * - N3
+     - Q follows the trim code by about 0.05 per code, from 12.72 at ss_cold (code 0) to 15.24 at ff_hot (code 30).
+     - serious
+     - R_3 returns to r3n, and three legs switched by bits 4, 3 and 2 add conductance from s3 to r3n as the code rises, so the balance 1/beta3 = 1/beta1 + 1/beta2 holds at every code.
+     - ``make codes`` (``doc/records/codes.rst``): Q 14.12, 14.16 and 14.22 at codes 0, 12 and 31 at tt. q_corners in ``signoff run``: Q after trim 14.16, 13.41 and 15.00 at tt, ss_cold and ff_hot.
+   * - N4
+     - The wake-up time depends on the phase of the tone at the enable edge (0.4 us at ff_hot).
+     - minor
+     - The wake bench runs four tone phases 90 degrees apart and reports the worst.
+     - wake_time row in ``signoff run``: 3.0, 2.8 and 3.2 us at tt, ss_cold and ff_hot, each the worst of four phases.
+   * - N5
+     - No bench measures the op-amp's zero, second pole and Rz pole against 1.0, 2.5 and 8 GBW.
+     - minor
+     - Comes with the model's op-amp fit.
+     - Not covered yet, listed in ``signoff/pending`` (opamp-poles).
+   * - N6
+     - A second DC state with vcm at 0.22 V and every op-amp off, because R_3 draws up to 36 uA from vcm once A3 is off. The start-up pull-up (0.42 um x 20 um) has a negative Pclm.
+     - serious
+     - R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground and which carries no DC current. The pull-up is two 0.42 um x 10 um devices in series.
+     - ``make mc CORNER=ss`` and ``CORNER=ff`` (``doc/records/mc_ss_cold.rst``, ``doc/records/mc_ff_hot.rst``): every one of 30 samples trims, f0 4.858 to 4.953 MHz and 5.0 MHz ± 0.7% respectively. ``make ramp`` (``doc/records/ramp.rst``): supply ramps of 1 us and 100 us with en high at three corners. ``make startup`` (``doc/records/startup.rst``): 30 samples at ss_cold. Every deck of these records runs in plain ngspice with model checks on.
+   * - P1
+     - The target for N2 was set on the opamp bench, whose spread includes the beta multiplier's own mismatch, which all three op-amps share.
+     - serious
+     - The target is the match of each op-amp's copy against the other two, judged by q_mismatch.
+     - As N2.
+   * - P2
+     - A model without the summing-node capacitance misses Q by about -12.5%.
+     - serious
+     - Comes with the model.
+     - Not covered yet, listed in ``signoff/pending`` (model).
+   * - P3
+     - Complementary dummy switches or padded summing nodes fail noise, and a switched conductance adds capacitance on s3.
+     - serious
+     - The switched legs are 0.35 um res_high_po with their switches on the s3 end, so an off leg hangs from AC ground and leaves only a junction on s3.
+     - noise_typ in ``signoff run``: 38.4 nV/rtHz. pm_loop: 51.7 degrees at ff_hot on the extracted loop.
+   * - P4
+     - Four of the five first crossing corners lay outside the trim range.
+     - minor
+     - The crossings are the five corners of crossings/novif.toml.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - P5
+     - The analog configuration listed too few cells for LVS.
+     - minor
+     - ``signoff/novif_loop.toml`` lists novif_opamp, novif_trim, novif_bias and novif_vref with ``layout = ""``.
+     - lvs in ``signoff run signoff/novif_loop.toml``: match.
+   * - P6
+     - Kind analog has a faults group.
+     - minor
+     - The layout fault lives in both configurations.
+     - The Rz strap is caught by lvs in ``signoff/novif_loop.toml`` and by q_typ in ``signoff/novif.toml``, and the conventional return by tone_typ there.
+   * - P7
+     - C_a and C_f had their metal3 bottom plates on s3.
+     - minor
+     - Their bottom plates are on lp and x3f.
+     - LVS of the drawn loop, which compares the plates of each MIM in order.
+   * - P8
+     - A tie of the off plates to vss would step the output by about 0.2 V when bit 4 turns on at code 12.
+     - minor
+     - The ties go to the top of their own bank.
+     - ``make codestep`` (``doc/records/codestep.rst``): the largest excursion of out when bit 4 turns on at code 12.
+
+Review of the switched return of R_3
+------------------------------------
+
+The change that returns R_3 through C_3 and switches its legs with the code was given, with the specification and the plan, to one reviewer who had no part in it, with the task of breaking it with concrete failing cases. The reviewer ran schematic benches in a copy of the project. No serious fault in the network was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - #
+     - Finding
+     - Severity
+     - Outcome
+   * - R1
+     - Figures quoted for the change had been taken before the bias match and did not match the netlist under review (Q 13.41, 13.60 and 13.60 at codes 0, 12 and 31 with R_3 at 126 um).
+     - serious for the record
+     - Every figure in the README and the records was rerun on the netlist that landed, and each names its run.
+   * - R2
+     - The 1 um leg switches are in subthreshold at ss_cold (about 38 kOhm against 2.1 kOhm at ff_hot), so Q at ss_cold fell from 13.53 at code 0 to 13.40 at code 31.
+     - minor
+     - The switches are 4 um wide in two fingers (see the failure record).
+   * - R3
+     - The comment on C_3 claimed under 10 degrees of phase at 3.8 MHz, where code 31 gives 10.5 degrees. C_3 lowers Q after trim by 0.09 to 0.21 against a return to vcm.
+     - minor
+     - The comment was corrected. The model must carry C_3 and R_3 at the trim code.
+   * - R4
+     - The wake bench starts from the power-down operating point, where r3n already sits near vcm, so the kick from a discharged C_3 is never exercised. Held at 0 V until enable, r3n follows s3 with about 0.4 us at ss_cold and the wake-up time stays at 3.4 to 3.8 us.
+     - minor
+     - Recorded here. The wake row keeps its bench.
+   * - R5
+     - C_3 adds about 4,900 um2 of MIM, and the legs' poly fringe (about 12 fF on s3 at code 31) is in neither the model nor Magic's extraction.
+     - minor
+     - The margin of the integrator-inverter loop is budgeted with that loss (see the README).
+
+Checked and found sound by the reviewer: r3n carries no DC current and 30 mismatch samples at ss_cold all trim; a 1 us supply ramp reaches the normal state; noise stays at 37.6 to 38.5 nV/rtHz over the codes; pm_loop is the same with the legs forced off; the code-change charge of the leg switches is about 1 mV at x3; the switches belong on the s3 end rather than the vcm side.

@@ -47,7 +47,13 @@ With ngspice's default trapezoidal integration, the supply current rang by about
 Off-plate ties left the operating point on stepping
 ---------------------------------------------------
 
-Each off plate is now tied to the top of its own bank, and the typical operating point puts every off plate within 5 mV of its bank's top. The ac bench at tt still failed both gmin steppings and converged only by source stepping. The plates were not the cause. Newton, started from all nodes at 0 V, stalls in the op-amps' first stages: a nodeset of x1 and d1 in each op-amp at their solved values converges directly, while nodesets at mid-rail on the loop's ports, the summing nodes, the enable buffer and the bias outputs do not, and values within 5 mV of the solution are needed. After the bias match and the new return of R_3, the ac, noise, stb, tone and supply benches converge by dynamic gmin stepping, with no source stepping, at the three corners on the extracted loop. A direct convergence is not reached, and ``signoff/pending`` lists it.
+Each off plate is now tied to the top of its own bank, and the typical operating point puts every off plate within 5 mV of its bank's top. The ac bench at tt still failed both gmin steppings and converged only by source stepping, so the plates were not the cause. These attempts to reach the operating point directly were made:
+
+1. Nodesets at mid-rail on the loop's ports and summing nodes, on the enable buffer and on the bias outputs made no difference.
+2. Newton, started from all nodes at 0 V, stalls in the op-amps' first stages. Nodesets of x1 and d1 in each op-amp converge directly at tt, but only at their solved values (within about 5 mV).
+3. Nodesets of every first-stage net of the three op-amps (tail, c1, c2, x1, d1, p1, p2), named both as in the schematic and as in the extracted loop, converge directly at tt on the extracted loop but not at ss_cold or ff_hot. Scaling them with the supply failed, because signoff's ngspice rejects an expression in a nodeset and a ``.if`` block around them broke the kit's model parameters.
+
+After the bias match and the new return of R_3, the ac, noise and tone benches converge by dynamic gmin stepping with no source stepping at the three corners, on the extracted loop. In the stb bench at ff_hot and code 31, eight of the sixteen operating points still fail gmin and source stepping and fall back on ngspice's transient. A plain ngspice run of the same deck with gmin lowered to 1e-13 S converges all sixteen by gmin stepping and gives the same margins (pm_loop 51.64 degrees in both), so the fallback lands in the normal state. ``signoff/pending`` lists the operating point as unmet.
 
 Op-amp current copies matched by area
 -------------------------------------

@@ -101,20 +101,28 @@ def table(entries):
     return lines
 
 
-def write(name, log, command, plain):
-    title, intro = INTRO[name]
-    benches, rows, netlist = parse(Path(log).read_text().splitlines())
-    if not benches:
-        raise SystemExit(f"record: {log} holds no figures")
+def stamp():
+    """The commit of the tree as a run starts, flagged if files that runs read differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+
     # Ignore the documents and this writer, which no run reads
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True).stdout.splitlines()
     dirty = [line for line in changed if not re.match(r".. (doc/|README\.md|signoff/pending|novif/record\.py)", line)]
-    state = f"{commit} with uncommitted changes" if dirty else commit
+    return f"{commit} with uncommitted changes" if dirty else commit
+
+
+def write(name, log, command, plain, stamp):
+    title, intro = INTRO[name]
+    benches, rows, netlist = parse(Path(log).read_text().splitlines())
+    if not benches:
+        raise SystemExit(f"record: {log} holds no figures")
+    state = Path(stamp).read_text().strip()
+    if not state:
+        raise SystemExit(f"record: {stamp} names no commit")
     lines = [title, "=" * len(title), "", intro, "",
-             f"Written by ``novif/record.py`` from ``{command}`` at commit {state} on {date.today()}. "
+             f"Written by ``novif/record.py`` on {date.today()} from ``{command}``, run at commit {state}. "
              f"{describe(netlist)}", ""]
     summary = Path(plain).read_text().strip().splitlines()
     if not summary or not summary[-1].startswith("modelcheck:"):
@@ -132,12 +140,15 @@ def write(name, log, command, plain):
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: python3 -m novif.record NAME LOG COMMAND MODELCHECK_LOG")
-    name, log, command, plain = argv[1:]
+    if argv[1:] == ["--stamp"]:
+        print(stamp())
+        return
+    if len(argv) != 6:
+        raise SystemExit("usage: python3 -m novif.record --stamp | NAME LOG COMMAND MODELCHECK_LOG STAMP")
+    name, log, command, plain, stamp_file = argv[1:]
     if name not in INTRO:
         raise SystemExit(f"record: no record named {name}")
-    print(write(name, log, command, plain))
+    print(write(name, log, command, plain, stamp_file))
 
 
 if __name__ == "__main__":
