@@ -25,6 +25,11 @@ meas tran before avg v(out) from=4u to=5u
 meas tran highest max v(out) from=5u to=25u
 meas tran lowest min v(out) from=5u to=25u
 let step_mv = 1000*max(highest - before, before - lowest)
-print step_mv
+
+* Measure what is left 5 us after the change
+meas tran late_high max v(out) from=10u to=25u
+meas tran late_low min v(out) from=10u to=25u
+let late_mv = 1000*max(late_high - before, before - late_low)
+print step_mv late_mv
 .endc
 .end

@@ -1,6 +1,8 @@
 # NOVIF resonator layout
 import os
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -32,6 +34,26 @@ CUTS = {
     "via3": (0.2, 0.2, "met3", "met4", 0.09, 0.065),
 }
 STACK = ["li", "met1", "met2", "met3", "met4"]
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def resistor_sizes(cell):
+    """W and L of every res_high_po in a cell's schematic, by instance name."""
+    # LVS does not compare resistor bodies, so the drawn lengths come from the schematic itself
+    path = CELLS / f"{cell}.spice"
+    sizes = {}
+    for line in path.read_text().splitlines():
+        if "sky130_fd_pr__res_high_po" not in line or line.startswith("*"):
+            continue
+        width = re.search(r"\bw=([\d.]+)", line)
+        length = re.search(r"\bl=([\d.]+)", line)
+        if not width or not length:
+            raise SystemExit(f"{path}: no w or l in: {line}")
+        sizes[line.split()[0]] = (float(width[1]), float(length[1]))
+    if not sizes:
+        raise SystemExit(f"{path}: no res_high_po found")
+    return sizes
 
 
 def snap(value):
@@ -336,12 +358,9 @@ OPAMP = {
 MIRROR = ["xbias", "xtail", "xsink_a", "xsink_b", "xrep_sink"]
 MIRROR_COLUMNS = 12
 MIRROR_ROWS = 6
-# op-amp resistors (name: W, L, first terminal, second terminal) and Cc (W, L)
-OPAMP_RESISTORS = {
-    "xdiv_top": (0.35, 60, "top", "vc"),
-    "xdiv_bot": (0.35, 115, "vc", "vss"),
-    "xrz": (1.41, 3.5, "x1", "z"),
-}
+# op-amp resistors (name: first terminal, second terminal), with W and L from the schematic, and Cc (W, L)
+OPAMP_RESISTOR_NETS = {"xdiv_top": ("top", "vc"), "xdiv_bot": ("vc", "vss"), "xrz": ("x1", "z")}
+OPAMP_RESISTORS = {name: resistor_sizes("novif_opamp")[name] + nets for name, nets in OPAMP_RESISTOR_NETS.items()}
 OPAMP_CC = (33, 33)
 OPAMP_PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "en", "enb"]
 # Put the columns of the high-impedance nets nearest the devices to keep their wires short
@@ -838,12 +857,13 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
 
 # Resistor array at w = 1.41, left to right: name, top net, bottom net, length; None is a dummy
 RESISTOR_PITCH = 2.7
-UNIT_LENGTH = 41.8
-R3_SEGMENT = 110 / 4
+LOOP_RESISTORS = resistor_sizes("novif_loop")
+UNIT_LENGTH = LOOP_RESISTORS["xrq1"][1]
+R3_SEGMENT = LOOP_RESISTORS["xr3"][1] / 4
 RESISTORS = [
     None,
     ("xrq1", "out", "q1", UNIT_LENGTH), ("xrq2", "q2", "q1", UNIT_LENGTH),
-    ("xrk", "s1", "in", 37.5),
+    ("xrk", "s1", "in", LOOP_RESISTORS["xrk"][1]),
     ("xrq3", "q2", "q3", UNIT_LENGTH), ("xrq4", "q4", "q3", UNIT_LENGTH),
     ("xro1", "s1", "lp", UNIT_LENGTH),
     ("xrq5", "q4", "q5", UNIT_LENGTH), ("xrq6", "q6", "q5", UNIT_LENGTH),
@@ -858,8 +878,13 @@ RESISTORS = [
     ("xr3c", "m2", "m3", R3_SEGMENT), ("xr3d", "r3n", "m3", R3_SEGMENT),
     None,
 ]
+# Check each drawn unit against its schematic length
+for item in RESISTORS:
+    if item and item[0] in LOOP_RESISTORS and abs(LOOP_RESISTORS[item[0]][1] - item[3]) > 1e-9:
+        raise SystemExit(f"{item[0]} is {LOOP_RESISTORS[item[0]][1]} um long in the schematic, not {item[3]}")
+
 # R_3 legs at w = 0.35, each a serpentine of equal segments
-LEGS = [("g4", 98, 5), ("g3", 106, 5), ("g2", 212, 10)]
+LEGS = [(f"g{bit}", LOOP_RESISTORS[f"xr3_{bit}"][1], count) for bit, count in ((4, 5), (3, 5), (2, 10))]
 LEG_PITCH = 2.2
 
 

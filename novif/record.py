@@ -51,7 +51,8 @@ INTRO = {
     "codestep": (
         "Code change while the filter runs",
         "Bit 4 turns on at 5 us, which takes the code from 12 to 28 with the input at rest. The figure is "
-        "the largest excursion of out from its level before the change.",
+        "the largest excursion of out from its level before the change, and what is left of it from 5 us "
+        "after the change on.",
     ),
 }
 
@@ -61,6 +62,8 @@ def parse(lines):
     benches, rows, netlist = {}, [], ""
     for line in lines:
         line = line.rstrip()
+        if not line:
+            continue
         if ROW.match(line):
             rows.append(line)
             continue
@@ -70,9 +73,9 @@ def parse(lines):
             continue
         found = FIGURES.match(line)
         if not found:
-            continue
+            raise SystemExit(f"record: a line of the log is not understood: {line}")
         bench, corner, at, mismatch, figures = found.groups()
-        where = corner + at + (" (30 samples)" if mismatch else "")
+        where = corner + at + (" over the mismatch samples" if mismatch else "")
         values = dict(pair.split("=", 1) for pair in figures.split(", "))
         benches.setdefault(bench, []).append((where, values))
     return benches, rows, netlist

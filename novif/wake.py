@@ -23,7 +23,10 @@ def main():
         worst = None
         for phase in PHASES:
             run = folder / f"wake{phase:03d}"
-            body = spice.deck_at_code("wake.sp", code).replace(".param phase=0", f".param phase={phase}")
+            body = spice.deck_at_code("wake.sp", code)
+            if ".param phase=0" not in body:
+                raise MeasureError(f"{spice.BENCHES / 'wake.sp'}: no .param phase=0 to set the tone's phase")
+            body = body.replace(".param phase=0", f".param phase={phase}")
             spice.run(body, run, f"NOVIF wake-up at code {code}, tone phase {phase} degrees")
             path = run / "wake.txt"
             header, data = measure.read_table(path, until=RUN_S)

@@ -27,7 +27,7 @@ trim bench
      - 5.0219
      - 0.438
      - 15.003
-   * - ff_hot (30 samples)
+   * - ff_hot over the mismatch samples
      - 30..31(sigma 0.466)
      - 6.4768..6.5519(sigma 0.0205)
      - 29.536..31.037(sigma 0.411)

@@ -27,7 +27,7 @@ trim bench
      - 4.897
      - -2.059
      - 13.409
-   * - ss_cold (30 samples)
+   * - ss_cold over the mismatch samples
      - 0
      - 3.8961..3.9616(sigma 0.0172)
      - -22.078..-20.767(sigma 0.344)

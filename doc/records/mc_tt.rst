@@ -27,7 +27,7 @@ trim bench
      - 4.9683
      - -0.634
      - 14.162
-   * - tt (30 samples)
+   * - tt over the mismatch samples
      - 11..12(sigma 0.466)
      - 4.9465..5.0137(sigma 0.0178)
      - -1.069..0.274(sigma 0.356)

@@ -21,7 +21,7 @@ startup bench
      - 7.309e-06
      - 7.309e-06
      - 7.309
-   * - ss_cold (30 samples)
+   * - ss_cold over the mismatch samples
      - 6.365e-06..8.2186e-06(sigma 4.86e-07)
      - 6.031e-06..7.9964e-06(sigma 4.98e-07)
      - 6.031..7.7154(sigma 0.44)
