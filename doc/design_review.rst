@@ -91,7 +91,7 @@ The first transistor netlist was read device by device and its benches were reru
      - The op-amps' unity-gain frequency spreads by 12% (sigma), and Q over 30 samples spans 12.47 to 16.76.
      - serious
      - Each op-amp's current copy is built from matched units: the bias block's output for it is four 20 um x 4 um pfet units at 40 uA, and every device on the op-amp's nb (diode, tail, sink, cascode replica) is built from one 10 um x 2 um nfet unit, drawn as one common-centroid row with end dummies.
-     - q_mismatch in ``signoff run``: Q over 30 samples at tt from 13.33 to 14.89 on the extracted loop, against 12.47 to 16.76 on the first netlist. With the beta multiplier's mismatch removed in a scratch run, each op-amp's current spreads by 1.0% (sigma), against 3.2% before.
+     - q_mismatch in ``signoff run``: Q over 30 samples at tt from 13.33 to 14.89 on the extracted loop, against 12.47 to 16.76 on the first netlist. In a development run of the opamp bench over 30 samples with the beta multiplier's mismatch removed (not kept as a record), each op-amp's current spread by 1.0% (sigma), against 3.2% before.
    * - N3
      - Q follows the trim code by about 0.05 per code, from 12.72 at ss_cold (code 0) to 15.24 at ff_hot (code 30).
      - serious

@@ -67,7 +67,7 @@ Longer runs are make targets. Each writes a record under `doc/records/` (or `doc
 | `make tone800` | `doc/records/tone800.rst` | a 5 MHz tone at 783 mVpp output: THD 0.64%, every trim plate between -0.06 mV and 1.24 V, so no junction is forward-biased |
 | `make ramp` | `doc/records/ramp.rst` | supply ramps of 1 us and 100 us with en high at three corners: vcm within 1.9 mV and out within 2.6 mV of half the supply |
 | `make startup` | `doc/records/startup.rst` | bias current after a 0 V ramp over 30 samples at ss_cold: 6.03 to 7.72 uA (at least 4) |
-| `make codestep` | `doc/records/codestep.rst` | bit 4 turned on at code 12 with the input at rest: out moves by at most 63.9 mV |
+| `make codestep` | `doc/records/codestep.rst` | bit 4 turned on at code 12 with the input at rest: out moves by at most 63.9 mV, and by at most 0.75 mV from 5 us after the change |
 | `make crossings` | `doc/crossings.rst` | the five crossing corners; the misses are listed below |
 
 Every sample of the three mismatch runs trims inside 4.85 to 5.15 MHz with Q inside 11.5 to 17. The code step is larger than the plan's 44 mV estimate for the tie alone, because bit 4's switch (140.8 um) and its R_3 leg also inject charge.
@@ -105,8 +105,8 @@ The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from
 | Size | 554 um x 520 um (0.288 mm2) |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS (netgen) | match |
-| Extracted wiring capacitance, all nets | 7.78 pF |
-| Extracted capacitance of s1, s2, s3 (fF) | 193, 166, 122 |
+| Extracted wiring capacitance, all nets (novif_loop.wiring_fF of `signoff run signoff/novif_loop.toml`) | 7.78 pF |
+| Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 193, 166, 122 |
 | Q of the extracted loop at code 12, tt / ss_cold / ff_hot (`signoff run signoff/novif_loop.toml`, limit 11.5 to 17) | 14.16 / 13.20 / 15.13 |
 
 Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). signoff/novif_loop.toml reports its Q row as open, because the ac bench also needs novif_bias and novif_vref, which have no layout.
