@@ -86,7 +86,7 @@ The first transistor netlist was read device by device and its benches were reru
      - An off trim plate floats at 0.16 to 0.23 V, set by leakage, and the ac bench's operating point converges only by source stepping.
      - serious
      - Each off plate is tied to the top of its own bank by a minimum lvt device on the inverted bit, which the trim buffers now also drive.
-     - Every off plate sits within 5 mV of its bank's top in the operating point. ``make tone800`` (``doc/records/tone800.rst``) gives THD and the lowest and highest plate voltage at 800 mVpp output. The operating points converge by gmin stepping, not directly, and stb at ff_hot falls back on a transient for 8 of 16 points at code 31. That part is unmet and listed in ``signoff/pending`` (operating-point), with three attempts in the failure record.
+     - Every off plate sits within 5 mV of its bank's top in the operating point. ``make tone800`` (``doc/records/tone800.rst``) gives THD and the lowest and highest plate voltage at 800 mVpp output. The operating points converge by gmin stepping, not directly, and stb at ff_hot falls back on a transient for 4 of 16 points at code 31. That part is unmet and listed in ``signoff/pending`` (operating-point), with four attempts in the failure record.
    * - N2
      - The op-amps' unity-gain frequency spreads by 12% (sigma), and Q over 30 samples spans 12.47 to 16.76.
      - serious

@@ -1,0 +1,46 @@
+NOVIF resonator loop alone, AC response
+* The loop with its breaks joined as in the filter, fed as the bias, the reference and the buffers would feed it:
+* 40 uA into each op-amp's bias input (the nominal copy of the bias block), vcm held at mid-rail,
+* enable and trim bits at the rails. The filter's own ac bench runs the same loop with the real bias and reference.
+.include ../cells/novif_loop.spice
+.include typical.inc
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vcm vcm 0 {vdd/2}
+iib1 vdd ib1 dc 40u
+iib2 vdd ib2 dc 40u
+iib3 vdd ib3 dc 40u
+
+* trim bits and their inverses from the parameter code
+vt4 t4 0 {vdd*floor(code/16)}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt4b t4b 0 {vdd*(1-floor(code/16))}
+vt3b t3b 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
+vt2b t2b 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
+vt1b t1b 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
+vt0b t0b 0 {vdd*(1-code+2*floor(code/2))}
+
+* 1 kOhm source, as in the filter's bench
+vin src vcm dc 0 ac 1
+rsrc src in 1k
+
+* breaks joined: a1o to out, x3f and x3c to x3
+xloop vdd 0 in out out lp x3 x3 x3 vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_loop
+
+* next biquad
+rload out vcm 10k
+cload out 0 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out
+ac dec 1000 2meg 12.5meg
+wrdata ac.txt v(out)
+.endc
+.end

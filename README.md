@@ -107,9 +107,9 @@ The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from
 | LVS (netgen) | match |
 | Extracted wiring capacitance, all nets (novif_loop.wiring_fF of `signoff run signoff/novif_loop.toml`) | 7.78 pF |
 | Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 193, 166, 122 |
-| Q of the extracted loop at code 12, tt / ss_cold / ff_hot (`signoff run signoff/novif_loop.toml`, limit 11.5 to 17) | 14.16 / 13.20 / 15.13 |
+| Q of the extracted loop alone at code 12, tt / ss_cold / ff_hot (ac bench of `signoff run signoff/novif_loop.toml`: ideal 40 uA bias currents, vcm at mid-rail; limit 11.5 to 17) | 13.94 / 12.93 / 15.61 |
 
-Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). signoff/novif_loop.toml reports its Q row as open, because the ac bench also needs novif_bias and novif_vref, which have no layout.
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.16 / 13.20 / 15.13 at code 12 (`signoff sim signoff/novif.toml ac --corner C --samples 0`, one run at each corner); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
 
 ## Using it
 
