@@ -13,7 +13,7 @@ iib1 vdd ib1 dc 40u
 iib2 vdd ib2 dc 40u
 iib3 vdd ib3 dc 40u
 
-* trim bits and their inverses from the parameter code
+* trim bits and their inverses from the parameter code, by the formulas of fixture.inc
 vt4 t4 0 {vdd*floor(code/16)}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -32,7 +32,7 @@ rsrc src in 1k
 * breaks joined: a1o to out, x3f and x3c to x3
 xloop vdd 0 in out out lp x3 x3 x3 vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_loop
 
-* next biquad
+* next biquad, as in fixture.inc
 rload out vcm 10k
 cload out 0 0.5p
 

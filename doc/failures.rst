@@ -55,7 +55,7 @@ Each off plate is now tied to the top of its own bank, and the typical operating
 
 After the bias match and the new return of R_3, the ac, noise and tone benches converge by dynamic gmin stepping with no source stepping at the three corners, on the extracted loop. In the stb bench at ff_hot and code 31, eight of the sixteen operating points (four with the present drawn loop) still fail gmin and source stepping and fall back on ngspice's transient. A plain ngspice run of the same deck with gmin lowered to 1e-13 S converges all sixteen by gmin stepping and gives the same margins (pm_loop 51.64 degrees in both), so the fallback lands in the normal state.
 
-A fourth attempt located the stall rather than the plates or the bias. A plain ngspice run of the ac deck at ff_hot with ``itl1`` raised from 100 to 500 and to 2000 Newton iterations still went to dynamic gmin stepping. The op-amp bench (one op-amp in unity feedback at DC) and the drawn loop alone with ideal bias currents and an ideal vcm (``benches/loop_ac.sp``) both need gmin stepping at tt, so Newton from 0 V stalls inside the op-amp, with no help from the bias block's start-up or the trim banks. A ``.option gmin=1e-13`` in the stb deck under ``signoff sim signoff/novif.toml stb --corner ff_hot --samples 0`` still left four of the sixteen operating points on the transient fallback (the four voltage injections at code 31, each right after a run that converged), with pm_loop 51.73 against 51.72 degrees without it, so the option was not kept. ``signoff/pending`` lists the operating point as unmet.
+A fourth attempt located the stall rather than the plates or the bias. A plain ngspice run of the ac deck at ff_hot with ``itl1`` raised from 100 to 500 and to 2000 Newton iterations still went to dynamic gmin stepping. The op-amp bench (one op-amp in unity feedback at DC) and the drawn loop alone with ideal bias currents and an ideal vcm (``benches/loop_ac.sp``) both need gmin stepping at tt, so Newton from 0 V stalls inside the op-amp, with no help from the bias block's start-up or the trim banks. A ``.option gmin=1e-13`` in the stb deck under ``signoff sim signoff/novif.toml stb --corner ff_hot --samples 0`` (extracted loop) still left four of the sixteen operating points on the transient fallback (the four voltage injections at code 31, each right after a run that converged), with pm_loop 51.73 against 51.72 degrees without it, so the option was not kept. ``signoff/pending`` lists the operating point as unmet.
 
 Op-amp current copies matched by area
 -------------------------------------
