@@ -10,11 +10,24 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds core test unit signoff clean mc codes tone800 ramp startup codestep crossings
+.PHONY: deps typ corners trim opamp plots gds core test unit signoff clean mc codes tone800 ramp startup codestep crossings model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+# plotting, for the plots, the datasheet and the long record only
+plotdeps: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# Verilog-A biquad, compiled for ngspice's OSDI
+MODEL_OSDI := build/model/novif_biquad.osdi
+
+model-osdi: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/novif_biquad.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # whole filter at typical: f0, Q, peak gain and the 5 MHz tone
 typ: deps
@@ -33,10 +46,23 @@ trim: deps
 opamp: deps
 	signoff sim $(CONFIG) opamp --corner tt,ss_cold,ff_hot -j $(CORES) --out build/opamp
 
-# PNG plots in doc/ from the trim and stability benches at the three corners (needs matplotlib)
-plots: deps
-	signoff sim $(CONFIG) trim stb --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
+# PNG plots in doc/ from the trim, wake and stability benches at the three corners
+plots: plotdeps model-osdi
+	signoff sim $(CONFIG) trim stb wake --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plot.py build/plots
+
+# model against the extracted transistor filter at the three corners: op-amp fit, summing-node capacitance, Q
+model: deps gds model-osdi
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(CORES) --out build/model/run
+
+# datasheet and its plots from the filter's last sign-off run, which runs first when there is none
+datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-novif)
+	$(PYTHON) doc/plot.py build/signoff/novif
+	$(PYTHON) -m novif.datasheet build/signoff/novif doc/datasheet.md
+
+# the filter's sign-off run alone; an unmet row (exit 1) still leaves every figure for the datasheet
+signoff-novif: deps gds model-osdi
+	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
 
 # drawn loop and op-amp under build/gds and the picture in doc/, with the klayout module of PYTHON_EXE
 gds:
@@ -52,7 +78,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the loop's needs its GDS
-signoff: deps gds
+signoff: deps gds model-osdi
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(CORES); \
@@ -105,3 +131,11 @@ codestep: deps
 # shortest benches of each block at the five crossing corners
 crossings: deps
 	$(call record,crossings,crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low$(comma)ss_low_hot$(comma)ff_high_cold$(comma)ss_hot$(comma)ff_cold,crossings,doc/crossings.rst)
+
+# pole Q against the op-amps' unity-gain frequency from the model at tt, with two transistor anchors
+record: plotdeps gds model-osdi
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/gbw/model
+	signoff sim records/novif.toml ringdown conventional --corner tt --samples 0 -j $(CORES) --out build/gbw/anchors
+	$(PYTHON) -m novif.gbw_record build/gbw/model/spec/model/tt/model.json doc \
+		--anchor novif "ringdown.sp, extracted loop" build/gbw/anchors/spec/ringdown/tt/post.log \
+		--anchor conventional "conventional.sp, schematic cells" build/gbw/anchors/spec/conventional/tt/post.log

@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by reading and arithmetic on small
      - The long record would read Q from the -3 dB bandwidth, which shows a clean peak for an unstable conventional loop.
      - serious (for the record)
      - Pole Q comes from the poles, and right-half-plane poles are reported as such.
-     - Not covered yet. It comes with the model and is listed in ``signoff/pending``.
+     - ``novif/poles.py`` fits the poles of the complex response. ``tests/test_poles.py`` gives it a known unstable second-order response, whose -3 dB reading is +16 against a pole Q of -16. The long record (``make record``) reads every point this way, and the conventional loop of the transistors reads -7.88 from its poles and +7.88 from its -3 dB bandwidth.
    * - 7
      - A3's GBW counts twice in Q, so a 5% error on A3 moves Q by about 4.5%.
      - minor
@@ -106,7 +106,7 @@ The first transistor netlist was read device by device and its benches were reru
      - No bench measures the op-amp's zero, second pole and Rz pole against 1.0, 2.5 and 8 GBW.
      - minor
      - Comes with the model's op-amp fit.
-     - Not covered yet, listed in ``signoff/pending`` (opamp-poles).
+     - model bench in ``signoff run`` at every corner prints zero_gbw, p2_gbw, rz_gbw and qp2. At tt the zero sits at 0.68 GBW, and the second pole and the Rz pole form a complex pair at 3.4 GBW with a Q of 0.69, where the plan put real poles at 2.5 and 8 GBW.
    * - N6
      - A second DC state with vcm at 0.22 V and every op-amp off, because R_3 draws up to 36 uA from vcm once A3 is off. The start-up pull-up (0.42 um x 20 um) has a negative Pclm.
      - serious
@@ -121,7 +121,7 @@ The first transistor netlist was read device by device and its benches were reru
      - A model without the summing-node capacitance misses Q by about -12.5%.
      - serious
      - Comes with the model.
-     - Not covered yet, listed in ``signoff/pending`` (model).
+     - The model carries cs1, cs2 and cs3 at the trim code, from the bank driven from its summing side, the op-amp's input capacitance and the extracted wiring (model bench). model_q in ``signoff run``: -4.16, -4.90 and -3.89% at tt, ss_cold and ff_hot. With cs1, cs2 and cs3 set to zero the same model reads Q 10.92 at tt, -23% (one run of the model deck on the parameters of that tt run).
    * - P3
      - Complementary dummy switches or padded summing nodes fail noise, and a switched conductance adds capacitance on s3.
      - serious

@@ -86,3 +86,8 @@ Q above 15 on the extracted loop
 --------------------------------
 
 The shielded plate tracks nearly tripled each plate's capacitance to vss, which lands on the summing node while its bit is on, and the wiring added about 100 fF to vss on s1 and s2. With R_3 at 154 um, Q at code 12 rose to about 16 on the extracted loop. R_3 is now 110 um, and the legs (98, 106 and 212 um) are no longer binary, because bits 3 and 2 add more capacitance to vss through their tracks than their share of the switches. The schematic alone now gives a lower Q (12.55 at code 12 at tt), since R_3 is set against the drawn wiring.
+
+Model Q 10% low with two real op-amp poles
+------------------------------------------
+
+The first op-amp model of the Verilog-A biquad had A0, GBW, a zero and two real poles above it. Fitted to the op-amp bench from 1 kHz to 1 GHz, the two poles merged at 383 MHz, and the fit still left the model 2 degrees ahead of the transistors at 5 MHz, with the gain 3.5% too high between 1 and 10 MHz. The model's Q then missed the extracted filter by -9.85% at tt (model bench at tt, with that form). The open-loop gain holds two features that the form cannot follow: a pole-zero doublet near 6.5 MHz, where the output reaches the bias node nb through the sinks' Cgd, and a complex pair at 376 MHz formed by the second pole and the Rz pole. The model now has both, the fit ends at 600 MHz, and its misfit fell from 0.043 to 0.003 rms. model_q reads -4.16% at tt. The figure is sensitive because the balance that R_3 holds is set at f0, where a degree of op-amp phase moves the model's Q by a few percent.

@@ -1,0 +1,46 @@
+# Tests of the NOVIF datasheet generator
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from novif import datasheet
+from novif.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_folder(tmp_path, values):
+    """A sign-off run folder holding only a report and a values.csv."""
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "datasheet_report.json", tmp_path / "report.json")
+    shutil.copy(CASES / values, tmp_path / "spec" / "values.csv")
+    return tmp_path
+
+
+def test_missing_table(tmp_path):
+    run = run_folder(tmp_path, "datasheet_values.csv")
+    with pytest.raises(MeasureError, match=r"spec/table\.md: missing"):
+        datasheet.build(run, output=tmp_path / "datasheet.md")
+
+
+def test_garbled_values_line(tmp_path):
+    run = run_folder(tmp_path, "datasheet_values_garbled.csv")
+    with pytest.raises(MeasureError, match=r"values\.csv:3: '13\.4O9' is not a number"):
+        datasheet.build(run, output=tmp_path / "datasheet.md")
+
+
+def test_model_without_fit(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_model_nofit.json", folder / "model.json")
+    with pytest.raises(MeasureError, match=r"model\.json: no fit"):
+        datasheet.read_model(tmp_path, "tt")
+
+
+def test_main_names_the_file(tmp_path):
+    run = run_folder(tmp_path, "datasheet_values.csv")
+    with pytest.raises(SystemExit, match=r"^datasheet: .*table\.md: missing"):
+        datasheet.main(["datasheet", str(run), str(tmp_path / "datasheet.md")])
+    assert not (tmp_path / "datasheet.md").exists()

@@ -22,7 +22,7 @@ NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF
 
 A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units (44 fixed units and a 5-bit binary trim) with their switches on the summing-node side. The plate of a bit that is switched off is tied to the top of its own bank by a small device on the inverted bit, so no plate floats. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3.
 
-R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so three legs switched by bits 4, 3 and 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1.
+R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so three legs switched by bits 4, 3 and 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. NOVIF has no digital logic, because enable and trim are buffered by transistor-level inverters in the schematic, so there is no RTL, no logic flow and no logic bench.
 
 ## Results
 
@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/novif.toml` in `make test`, the
 | Trim span (%), schematic bank | at least 25 | 26.05 | 26.05 | 26.05 |
 | Largest trim step (%), schematic bank | at most 1.7 | 1.681 | 1.681 | 1.680 |
 | Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | |
-| Model Q against transistors (%) | -10 to 10 | not built | | |
+| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -4.16 (code 12) | -4.90 (code 0) | -3.89 (code 30) |
 
 The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground, because the bank is drawn only as part of the loop. Each margin is the smaller of the two ends of the trim range (codes 0 and 31), read at the last falling 0 dB crossing above 20 MHz. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -84,13 +84,17 @@ The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, 
 | Lag beyond 90 degrees at 5 MHz (deg) | -0.10 | -1.00 | 0.44 |
 | Supply current (mA) | 1.46 | 1.06 | 1.97 |
 
-No bench measures the zero, the second pole and the pole of Rz against the plan's 1.0, 2.5 and 8 GBW yet. That waits for the op-amp fit of the model and is listed in `signoff/pending`.
+The zero, the second pole and the Rz pole come from the model's fit of the same bench (see Model below).
 
 ![Response after trim at the three corners](doc/trimmed_response.png)
 
 ![Return ratio of the integrator-inverter loop](doc/loop_return_ratio.png)
 
-Both plots are drawn by `doc/plot.py` from the trim and stb benches (`make plots`, which needs matplotlib). They were made on the schematic of the first netlist and have not been redrawn for the extracted loop.
+![Tone envelope after en rises at the three corners](doc/wake_envelope.png)
+
+The three plots are drawn by `doc/plot.py` from the trim, wake and stb benches of `signoff run signoff/novif.toml` on the extracted loop (`make datasheet`, or `make plots` from runs of their own), and each title names its netlist and command.
+
+[The datasheet](doc/datasheet.md) gathers the pins, the corners, every figure of the sign-off run with its netlist and margin, the mismatch records, the op-amp fit of the model and what is still open. `make datasheet` rebuilds it from the last `signoff run signoff/novif.toml`, and runs that first if `build/signoff/novif` holds none.
 
 ## Drawn loop
 
@@ -111,9 +115,54 @@ The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from
 
 Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.16 / 13.20 / 15.13 at code 12 (`signoff sim signoff/novif.toml ac --corner C --samples 0`, one run at each corner); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
 
+## Model
+
+`model/novif_biquad.va` writes the filter as its equations, with `ddt`: the loop of the block diagram with its passives, the capacitance of the summing nodes s1, s2 and s3 to AC ground (cs1, cs2, cs3), and three op-amps, each
+
+A(s) = A0 (1 + s/wz) (1 + s/wdz) / ((1 + s A0/wu) (1 + s/wdp) (1 + s/(q2 w2) + s²/w2²))
+
+behind its output resistance rout. wu is A0 times the first pole (GBW), wz the zero of Rz, w2 and q2 the pair formed by the second pole and the Rz pole, and wdp, wdz the doublet that the output adds through the sinks' Cgd to the bias node. The parameter `conventional = 1` rewires it as the conventional Tow-Thomas loop (A2 an inverting integrator, R_O1 from A3's output, no R_3). `make model-osdi` compiles it with OpenVAF into `build/model/novif_biquad.osdi`, which signoff loads into every ngspice run of `signoff/novif.toml`.
+
+The model bench (`novif/model.py`, `make model`) runs at each corner:
+
+1. `benches/model_opamp.sp` measures novif_opamp on its schematic in A3's load: open-loop gain, output impedance and input admittance. scipy fits A(s) to the gain from 1 kHz to 600 MHz, with rout read at 5 MHz.
+2. One source across each resistor and capacitor of the loop's schematic gives the passives at the corner, with the R_3 legs of the code.
+3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the op-amp's input capacitance, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist.
+4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted loop at that code. Both Q are read from the -3 dB bandwidth.
+
+The figures below are from the model bench in `signoff run signoff/novif.toml` (model on the fit, transistors on the extracted loop).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code, model and transistors | 12 | 0 | 30 |
+| A0 (dB) | 71.40 | 71.52 | 69.78 |
+| GBW, A0 times the first pole (MHz) | 109.7 | 85.2 | 140.3 |
+| 0 dB crossing (MHz) | 213.5 | 193.5 | 211.8 |
+| Zero (GBW) | 0.68 | 0.69 | 0.65 |
+| Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.43, 0.69 | 4.55, 0.66 | 2.89, 0.57 |
+| Doublet, pole and zero (MHz) | 6.42, 6.88 | 7.42, 7.98 | 7.35, 7.88 |
+| rout at 5 MHz (Ohm) | 195.5 | 195.9 | 189.4 |
+| cs1, cs2, cs3 at the code (fF) | 625, 607, 153 | 352, 334, 159 | 956, 938, 148 |
+| Q, model and transistors | 13.57, 14.16 | 12.75, 13.41 | 14.42, 15.00 |
+| Model Q error (%, limit -10 to 10) | -4.16 | -4.90 | -3.89 |
+
+The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, which is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0. Without cs1, cs2 and cs3 the same model reads Q 10.92 at tt.
+
+### Long record
+
+`make record` sweeps GBW from 30 to 450 MHz in the model fitted at tt, for the NOVIF loop and the conventional loop, holding A0, q2 and rout and moving every other op-amp frequency with GBW. `novif/poles.py` reads the pole Q from a rational fit of each complex response, never from the -3 dB bandwidth, and a right-half-plane pair reads as a negative Q. Two transistor anchors sit at the fitted GBW: the ring-down of the filter after a 60 ns pulse on the extracted loop (`benches/ringdown.sp`) and the same cells wired as the conventional loop on their schematics (`benches/conventional.sp`), whose ringing grows. `novif/gbw_record.py` writes `doc/record.csv` and the plot, and both name their run.
+
+![Pole Q against GBW](doc/q_against_gbw.png)
+
+RECORD_SUMMARY
+
+### Planted fault of the model
+
+`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 213.5 MHz, the pair at 620 MHz with a Q of 1.97) while the transistor filter's Q rises. `signoff run` catches it by model_q: FAULT_SUMMARY
+
 ## Using it
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (`make deps` installs both; scipy is not needed yet), Magic, netgen and KLayout's Python module for the drawn loop, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (`make deps` installs them; the model bench fits with scipy), matplotlib for the plots, the datasheet and the long record (`make plotdeps`), OpenVAF for the Verilog-A model, Magic, netgen and KLayout's Python module for the drawn loop, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make typ     # AC sweep and 5 MHz tone at typical: f0, Q, peak gain, tone gain and THD
@@ -129,7 +178,10 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 | `make crossings` | the shortest bench of each block at the five crossing corners, recorded in `doc/crossings.rst` |
 | `make trim CORNER=ss` | the trim search at one corner (tt, ss or ff), printing the f0 error before and after |
 | `make opamp` | the op-amp in A3's load at the three corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
-| `make plots` | the two plots in `doc/` |
+| `make plots` | the three plots of the results in `doc/` |
+| `make model` | the model bench at the three corners: op-amp fit, summing-node capacitance, model Q against the extracted loop |
+| `make record` | the long record of pole Q against GBW for both loops, `doc/record.csv` and `doc/q_against_gbw.png` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which runs first if there is none |
 | `make gds` | the drawn loop and op-amp under `build/gds`, and `doc/novif_loop.png` |
 | `make core` | `make gds`, then `signoff run signoff/novif_loop.toml` |
 | `make test` | the measurement tests, then `signoff run` on each configuration |
@@ -154,7 +206,8 @@ The results of each target are in `build/`, one folder per target, with each run
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it |
 | `benches/` | ngspice decks of the benches, and their shared fixture |
-| `novif/` | measurement code (numpy), the post scripts, the two command benches (trim, wake), the record writer and the plain-ngspice model check |
+| `novif/` | measurement code (numpy and scipy), the post scripts, the command benches (trim, wake, model), the op-amp and pole fits, the record writers, the datasheet generator and the plain-ngspice model check |
+| `model/` | the Verilog-A biquad |
 | `layout/` | the layout script of the loop and its op-amp |
 | `tests/` | tests of the measurement code, their hand-written input cases, and the planted faults |
 | `signoff/` | the locked limits, the two sign-off configurations (the filter, and the drawn loop alone) and the pending list |
