@@ -29,7 +29,7 @@ cload out mid {cl}
 .control
 set wr_singlescale
 set wr_vecnames
-save out inn i(vcin)
+save out inn i(vcin) i(vin)
 
 * open-loop gain
 ac dec 40 1k 5g
@@ -41,11 +41,16 @@ alter iout ac = 1
 ac dec 40 1k 5g
 wrdata model_zout.txt v(out)
 
-* input admittance at inn
+* input admittance at inn, then at inp
 alter iout ac = 0
 alter vcin ac = 1
 ac dec 10 1meg 20meg
 let yin = -i(vcin)
 wrdata model_yin.txt yin
+alter vcin ac = 0
+alter vin ac = 1
+ac dec 10 1meg 20meg
+let yin = -i(vin)
+wrdata model_yinp.txt yin
 .endc
 .end

@@ -121,7 +121,7 @@ The first transistor netlist was read device by device and its benches were reru
      - A model without the summing-node capacitance misses Q by about -12.5%.
      - serious
      - Comes with the model.
-     - The model carries cs1, cs2 and cs3 at the trim code, from the bank driven from its summing side, the op-amp's input capacitance and the extracted wiring (model bench). model_q in ``signoff run``: -4.16, -4.90 and -3.89% at tt, ss_cold and ff_hot. With cs1, cs2 and cs3 set to zero the same model reads Q 10.92 at tt, -23% (one run of the model deck on the parameters of that tt run).
+     - The model carries cs1, cs2 and cs3 at the trim code, from the bank driven from its summing side, the op-amp's input capacitance and the extracted wiring (model bench). model_q in ``signoff run``: -6.04, -6.68 and -5.80% at tt, ss_cold and ff_hot. With cs1, cs2 and cs3 set to zero the same model reads Q 10.67 at tt, -25% (one run of the model deck on the parameters of the tt model bench).
    * - P3
      - Complementary dummy switches or padded summing nodes fail noise, and a switched conductance adds capacitance on s3.
      - serious
@@ -188,3 +188,55 @@ The change that returns R_3 through C_3 and switches its legs with the code was 
      - The margin of the integrator-inverter loop is budgeted with that loss (see the README).
 
 Checked and found sound by the reviewer: r3n carries no DC current and 30 mismatch samples at ss_cold all trim; a 1 us supply ramp reaches the normal state; noise stays at 37.6 to 38.5 nV/rtHz over the codes; pm_loop is the same with the legs forced off; the code-change charge of the leg switches is about 1 mV at x3; the switches belong on the s3 end rather than the vcm side.
+
+Review of the model
+-------------------
+
+The model departs from the plan in three ways: its op-amp carries a zero, a pole pair that may be complex and a pole-zero doublet besides A0, GBW and rout, the summing-node capacitance is assembled from the bank, the op-amp inputs and the extracted wiring, and the model trims the code before the transistor filter runs at it. That change, with the specification and the plan, was given to one reviewer who had no part in it, with the task of breaking it with concrete failing cases. The reviewer ran the model bench on copies and checked every figure against an independent numpy copy of the model, which reproduces its f0 and Q at all three corners. Figures are changes of Q at tt and code 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - #
+     - Finding
+     - Severity
+     - Outcome
+   * - M1
+     - The wiring between a summing node and another signal node (s1 to s2, lp and x3, s2 to out, lp and s3) was counted but left out of the model. Removing it from the extracted loop raises the transistors' Q by 2.9%, so the model read high by that much.
+     - serious
+     - The model has a capacitor for each of those seven pairs (cw_s1_s2 and so on), filled from the extraction. The few that are left, under 1 fF, go to the summing node's capacitance to ground.
+   * - M2
+     - A2 sums at its non-inverting input, which shows 122 fF at tt, but cs2 took the 84 fF of the inverting input. The model read 0.8% low.
+     - serious
+     - The op-amp bench measures both inputs, and cs2 takes the non-inverting one. With M1 and M2 the error moved from -4.16, -4.90 and -3.89% to -6.04, -6.68 and -5.80% at tt, ss_cold and ff_hot (model bench at each corner).
+   * - M3
+     - vcm is an ideal ground in the model, while about 50 fF of extracted wiring joins signal nets to the real vcm. Holding vcm with 1 uF lowers the transistors' Q by 1.55%.
+     - serious
+     - Not repaired. It is one of the four known terms that the remaining error of about -6% is made of.
+   * - M4
+     - The fit is made on the op-amp's schematic. A3 cut from the extracted loop has 5.4% less gain and 0.40 degrees more lag at 4.88 MHz, and schematic op-amps in the extracted loop lower its Q by 1.75%.
+     - serious
+     - Not repaired, because the drawn op-amp has no extracted cell of its own in the filter's configuration. It is the second known term.
+   * - M5
+     - R_3 and its legs come from the schematic. Drawn in 4, 5, 5 and 10 segments, each with its own head resistance, they give 19.48 kOhm at code 12 against 18.81 in the model, about 1% of Q.
+     - minor
+     - Not repaired, the third known term. The fourth is the extracted wiring on out and lp, which the model leaves out (about 0.8%).
+   * - M6
+     - The agreement of -4.2% rested on errors that cancel, and one fit stands for all three op-amps, so their relative mismatch is invisible to it. The highest Q of the mismatch record at ss_cold (14.36) is 11.2% above the model's figure there.
+     - serious
+     - With M1 and M2 repaired every known term has the same sign, and they add to about -5%, close to the -6% that remains. The model is a model of the nominal filter, and the mismatch records stay on transistors.
+   * - M7
+     - The planted Rz fault is caught only because the model cannot follow a right-half-plane zero. The fit with Rz shorted misses the phase by 1.93 degrees at 4.88 MHz while its rms misfit (0.060) passes, and with the measured response in place of the fit the model reads 15.44 against 16.52 (-6.5%).
+     - serious
+     - Kept as planted, because the fault it stands for is a model that lacks what the circuit does. The fit's limit stays at 0.1 rms, and ``signoff run`` catches the fault at every corner (-15.3 to -10.2% before M1 and M2).
+   * - M8
+     - The long record moves every op-amp frequency with GBW. Holding the zero instead gives Q 13.56 against 9.22 for the NOVIF loop at 30 MHz, and holding the doublet moves the conventional loop's change of sign from 339 to 351 MHz.
+     - minor
+     - The record says what it scales. The change of sign at about 340 MHz, against 280 MHz from the first-order law, comes mostly from the summing-node capacitance (310 MHz without it) and the output resistance (290 MHz with rout near zero as well), which the law leaves out.
+   * - M9
+     - The pole pair is complex, so the second pole and the Rz pole cannot be read against the plan's 2.5 and 8 GBW, and GBW (110 MHz at tt) is not the 0 dB crossing (214 MHz) that the op-amp table called the unity-gain frequency.
+     - minor
+     - The bench prints the pair's frequency and Q (qp2) beside the two multiples, and the README defines GBW once as A0 times the first pole.
+
+Checked and found sound by the reviewer: the fit misses the phase at 5 MHz by 0.08 to 0.12 degrees, and A(s) behind rout holds in A1's heavier load; the model follows the R_3 leg steps (codes 11 and 15 give -4.44% and -3.94%); other supplies at ff_hot and ss_cold stay within 1% of the locked ones; the trim switches on s1 and s2 are neither counted twice nor missed; the leg switches on s3 are immaterial; the model's trim codes are those of the transistor trim bench, with f0 within 0.17%.

@@ -54,6 +54,15 @@ module novif_biquad(in, out, lp, x3);
     parameter real cs2 = 0 from [0:inf);
     parameter real cs3 = 0 from [0:inf);
 
+    // extracted wiring between a summing node and another node of the loop
+    parameter real cw_s1_s2 = 0 from [0:inf);
+    parameter real cw_s1_lp = 0 from [0:inf);
+    parameter real cw_s1_x3 = 0 from [0:inf);
+    parameter real cw_s1_in = 0 from [0:inf);
+    parameter real cw_s2_out = 0 from [0:inf);
+    parameter real cw_s2_lp = 0 from [0:inf);
+    parameter real cw_s2_s3 = 0 from [0:inf);
+
     // 0: NOVIF, 1: conventional Tow-Thomas
     parameter integer conventional = 0 from [0:1];
 
@@ -103,6 +112,15 @@ module novif_biquad(in, out, lp, x3);
         end
         `CAP(s2, rtn, cs2)
         `CAP(lp, rtn, cdummy)
+
+        // wiring across the loop
+        `CAP(s1, s2, cw_s1_s2)
+        `CAP(s1, lp, cw_s1_lp)
+        `CAP(s1, x3, cw_s1_x3)
+        `CAP(s1, in, cw_s1_in)
+        `CAP(s2, out, cw_s2_out)
+        `CAP(s2, lp, cw_s2_lp)
+        `CAP(s2, s3, cw_s2_s3)
         V(rtn) <+ 0;
     end
 endmodule

@@ -504,6 +504,7 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         f"The figures come from `signoff run {CONFIG}`, whose verdict was {verdict}. "
         f"The trim search sets the code at each corner for the rows of the {' and '.join(SEARCHED)} benches (codes "
         f"{', '.join(map(str, codes[:-1]))} and {codes[-1]} at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}), "
+        f"the model bench trims with the model and compares at the code that it finds, "
         f"and the other rows run at the typical code {typical}. "
         "The margin is the smallest distance to a limit over the corners, in the row's unit, "
         "with the corner where it falls.",

@@ -38,10 +38,14 @@ FOLLOWS = {"in": "in", "out": "out", "a1o": "out", "lp": "lp", "x3": "x3", "x3f"
 BANKS = {"xc1": ("s1", "out"), "xc2": ("s2", "x3"), "xd1": (None, "out"), "xd2": (None, "lp")}
 
 # wiring capacitance between model nodes, and the model parameter that takes it
+# Couplings from a summing node that the model has no parameter for (under 1 fF at every code) go to
+# that node's capacitance to ground.
 WIRING = {
     ("out", "s1"): "c1", ("s1", None): "cs1",
     ("s2", "x3"): "c2", ("s2", None): "cs2",
     ("lp", "s3"): "ca", ("s3", "x3"): "cf", ("s3", None): "cs3",
+    ("s1", "s2"): "cw_s1_s2", ("lp", "s1"): "cw_s1_lp", ("s1", "x3"): "cw_s1_x3", ("in", "s1"): "cw_s1_in",
+    ("out", "s2"): "cw_s2_out", ("lp", "s2"): "cw_s2_lp", ("s2", "s3"): "cw_s2_s3",
 }
 
 
@@ -67,13 +71,15 @@ def opamp(folder):
     spice.run(body, folder, "NOVIF op-amp for the model fit")
     fitted = opampfit.read(folder / "model_gain.txt", folder / "model_zout.txt", resistance, capacitance)
 
-    path = folder / "model_yin.txt"
-    header, data = read_table(path, min_rows=3)
-    admittance = column(header, data, "yin", path)
-    index = int(np.argmin(np.abs(data[:, 0] - F0_HZ)))
-    fitted["cin"] = float(admittance[index].imag / (2 * math.pi * data[index, 0]))
-    if not fitted["cin"] > 0:
-        raise MeasureError(f"{path}: input capacitance {fitted['cin']:.3g} F is not positive")
+    # input capacitance of each input at f0, A1 and A3 summing at inn and A2 at inp
+    for name, table in (("cin", "model_yin.txt"), ("cin_p", "model_yinp.txt")):
+        path = folder / table
+        header, data = read_table(path, min_rows=3)
+        admittance = column(header, data, "yin", path)
+        index = int(np.argmin(np.abs(data[:, 0] - F0_HZ)))
+        fitted[name] = float(admittance[index].imag / (2 * math.pi * data[index, 0]))
+        if not fitted[name] > 0:
+            raise MeasureError(f"{path}: input capacitance {fitted[name]:.3g} F is not positive")
     return fitted
 
 
@@ -174,13 +180,13 @@ def follows(net, trim_code):
 
 
 def wiring(netlist, trim_code):
-    """Extracted capacitance that the model's parameters take, and the rest across signal nets."""
+    """Extracted capacitance that the model's parameters take, what went to ground, and the count."""
     text = Path(netlist).read_text()
     found = re.search(r"(?ms)^\.subckt novif_loop .*?^\.ends", text)
     if not found:
         raise MeasureError(f"{netlist}: no novif_loop")
     added = dict.fromkeys(WIRING.values(), 0.0)
-    elsewhere = 0.0
+    lumped = 0.0
     count = 0
     for line in found[0].splitlines():
         words = line.split()
@@ -194,9 +200,12 @@ def wiring(netlist, trim_code):
         value = spice_number(words[3])
         if pair in WIRING:
             added[WIRING[pair]] += value
-        elif any(node in ("s1", "s2", "s3") for node in pair):
-            elsewhere += value
-    return added, elsewhere, count
+            continue
+        for node in pair:
+            if node in ("s1", "s2", "s3"):
+                added[f"c{node}"] += value
+                lumped += value
+    return added, lumped, count
 
 
 # Model and transistor responses
@@ -229,7 +238,7 @@ class Model:
         folder = self.folder / f"code{trim_code:02d}"
         passive = passives(folder / "passives", trim_code)
         capacitance, summing = bank(folder / "bank", trim_code)
-        added, elsewhere, count = wiring(self.netlist, trim_code)
+        added, lumped, count = wiring(self.netlist, trim_code)
 
         parameters = {name: self.fitted[name] for name in opampfit.NAMES}
         parameters["rout"] = self.fitted["rout"]
@@ -240,12 +249,14 @@ class Model:
         parameters["cf"] += added["cf"]
         parameters["cdummy"] = capacitance
         parameters["cs1"] = summing + self.fitted["cin"] + added["cs1"]
-        parameters["cs2"] = summing + self.fitted["cin"] + added["cs2"]
+        parameters["cs2"] = summing + self.fitted["cin_p"] + added["cs2"]
         parameters["cs3"] = self.fitted["cin"] + added["cs3"]
+        parameters.update({name: added[name] for name in WIRING.values() if name.startswith("cw_")})
         parameters["conventional"] = 0
-        summing_ff = {"bank": summing * 1e15, "opamp": self.fitted["cin"] * 1e15,
+        summing_ff = {"bank": summing * 1e15, "opamp_inn": self.fitted["cin"] * 1e15,
+                      "opamp_inp": self.fitted["cin_p"] * 1e15,
                       "wiring_s1": added["cs1"] * 1e15, "wiring_s2": added["cs2"] * 1e15,
-                      "wiring_s3": added["cs3"] * 1e15, "to_other_signals": elsewhere * 1e15,
+                      "wiring_s3": added["cs3"] * 1e15, "lumped_to_ground": lumped * 1e15,
                       "extracted_capacitors": count}
         return parameters, summing_ff
 
@@ -298,6 +309,7 @@ def main():
         "p2_gbw": second / fitted["fu"],
         "rz_gbw": third / fitted["fu"],
         "cin_ff": fitted["cin"] * 1e15,
+        "cin_p_ff": fitted["cin_p"] * 1e15,
         "fit_rms": fitted["rms"],
     }
     record = {

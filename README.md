@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/novif.toml` in `make test`, the
 | Trim span (%), schematic bank | at least 25 | 26.05 | 26.05 | 26.05 |
 | Largest trim step (%), schematic bank | at most 1.7 | 1.681 | 1.681 | 1.680 |
 | Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | |
-| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -4.16 (code 12) | -4.90 (code 0) | -3.89 (code 30) |
+| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -6.04 (code 12) | -6.68 (code 0) | -5.80 (code 30) |
 
 The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground, because the bank is drawn only as part of the loop. Each margin is the smaller of the two ends of the trim range (codes 0 and 31), read at the last falling 0 dB crossing above 20 MHz. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -79,7 +79,7 @@ The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | A0 (dB) | 71.1 | 71.2 | 69.5 |
-| Unity-gain frequency (MHz) | 214 | 194 | 212 |
+| Unity-gain frequency, the 0 dB crossing (MHz) | 214 | 194 | 212 |
 | Margin as a follower (deg) | 68.9 | 79.1 | 65.7 |
 | Lag beyond 90 degrees at 5 MHz (deg) | -0.10 | -1.00 | 0.44 |
 | Supply current (mA) | 1.46 | 1.06 | 1.97 |
@@ -127,7 +127,7 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 
 1. `benches/model_opamp.sp` measures novif_opamp on its schematic in A3's load: open-loop gain, output impedance and input admittance. scipy fits A(s) to the gain from 1 kHz to 600 MHz, with rout read at 5 MHz.
 2. One source across each resistor and capacitor of the loop's schematic gives the passives at the corner, with the R_3 legs of the code.
-3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the op-amp's input capacitance, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist.
+3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
 4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted loop at that code. Both Q are read from the -3 dB bandwidth.
 
 The figures below are from the model bench in `signoff run signoff/novif.toml` (model on the fit, transistors on the extracted loop).
@@ -142,11 +142,14 @@ The figures below are from the model bench in `signoff run signoff/novif.toml` (
 | Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.43, 0.69 | 4.55, 0.66 | 2.89, 0.57 |
 | Doublet, pole and zero (MHz) | 6.42, 6.88 | 7.42, 7.98 | 7.35, 7.88 |
 | rout at 5 MHz (Ohm) | 195.5 | 195.9 | 189.4 |
-| cs1, cs2, cs3 at the code (fF) | 625, 607, 153 | 352, 334, 159 | 956, 938, 148 |
-| Q, model and transistors | 13.57, 14.16 | 12.75, 13.41 | 14.42, 15.00 |
-| Model Q error (%, limit -10 to 10) | -4.16 | -4.90 | -3.89 |
+| Input capacitance, inverting and non-inverting input (fF) | 84.0, 122.3 | 90.4, 120.4 | 79.0, 127.0 |
+| cs1, cs2, cs3 at the code (fF) | 625, 645, 153 | 352, 364, 160 | 957, 986, 148 |
+| Q, model and transistors | 13.31, 14.16 | 12.51, 13.41 | 14.13, 15.00 |
+| Model Q error (%, limit -10 to 10) | -6.04 | -6.68 | -5.80 |
 
-The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, which is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0. Without cs1, cs2 and cs3 the same model reads Q 10.92 at tt.
+The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, so they cannot be told apart and both read 3.43 GBW at tt. The zero is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0.
+
+The model reads about 6% low at every corner. Four parts of the transistor filter that it leaves out were measured in a review of the model, each lowering the transistors' Q against the model's: the wiring from signal nets to the real vcm (1.55%), the op-amp drawn in the loop instead of its schematic (1.75%), the drawn segments of R_3 (about 1%) and the extracted wiring on out and lp (about 0.8%). With cs1, cs2 and cs3 set to zero the model reads Q 10.67 at tt, 25% low (one run of the model deck on the parameters of the tt run). The review is in `doc/design_review.rst`.
 
 ### Long record
 
