@@ -24,8 +24,9 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # files that the datasheet target writes, which must not mark the tree dirty
 OUTPUTS = ("doc/datasheet.md", "doc/trimmed_response.png", "doc/wake_envelope.png", "doc/loop_return_ratio.png")
 
-FIT = ("a0_db", "fu_mhz", "fu0db_mhz", "fp2_mhz", "fz_mhz", "fp3_mhz", "rout_ohm", "zero_gbw", "p2_gbw", "rz_gbw")
-PARAMS = ("a0", "fu", "fp2", "fz", "fp3", "rout", "cs1", "cs2", "cs3")
+FIT = ("a0_db", "fu_mhz", "fu0db_mhz", "fp2_mhz", "fz_mhz", "fp3_mhz", "qp2", "fdp_mhz", "fdz_mhz", "rout_ohm",
+       "zero_gbw", "p2_gbw", "rz_gbw", "cin_ff", "cin_p_ff")
+PARAMS = ("a0", "fu", "fp2", "fz", "qp2", "rout", "cs1", "cs2", "cs3")
 MODEL = ("corner", "code", "q_model", "q_transistor", "q_error_pct")
 
 # where the design places the zero, the second pole and the pole of Rz, in GBW
@@ -389,14 +390,20 @@ def opamp_table(models):
         return lambda model: f"{mhz(model['fit'][frequency])} ({model['fit'][ratio]:.2f} GBW)"
 
     body = [
-        ["Code of the fit", *each(lambda model: f"{model['code']}")],
+        ["Trim code of the comparison", *each(lambda model: f"{model['code']}")],
         ["A0 (dB)", *each(lambda model: f"{model['fit']['a0_db']:.1f}")],
         ["Gain-bandwidth, A0 times the first pole (MHz)", *each(lambda model: mhz(model["fit"]["fu_mhz"]))],
-        ["Unity-gain frequency (MHz)", *each(lambda model: mhz(model["fit"]["fu0db_mhz"]))],
+        ["Unity-gain frequency, the 0 dB crossing (MHz)", *each(lambda model: mhz(model["fit"]["fu0db_mhz"]))],
         ["Zero (MHz)", *each(pole("fz_mhz", "zero_gbw"))],
         ["Second pole (MHz)", *each(pole("fp2_mhz", "p2_gbw"))],
         ["Pole of Rz (MHz)", *each(pole("fp3_mhz", "rz_gbw"))],
-        ["Output resistance (Ohm)", *each(lambda model: f"{model['fit']['rout_ohm']:.0f}")],
+        ["Q of the pair of the second pole and the pole of Rz (complex above 0.5)",
+         *each(lambda model: f"{model['fit']['qp2']:.2f}")],
+        ["Doublet at the bias node, pole and zero (MHz)",
+         *each(lambda model: f"{model['fit']['fdp_mhz']:.2f}, {model['fit']['fdz_mhz']:.2f}")],
+        ["Output resistance at 5 MHz (Ohm)", *each(lambda model: f"{model['fit']['rout_ohm']:.0f}")],
+        ["Input capacitance, inverting and non-inverting input (fF)",
+         *each(lambda model: f"{model['fit']['cin_ff']:.0f}, {model['fit']['cin_p_ff']:.0f}")],
     ]
     for node in (1, 2, 3):
         body.append([f"Capacitance of s{node} (fF)", *each(lambda model: f"{model['params'][f'cs{node}'] * 1e15:.0f}")])
