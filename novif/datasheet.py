@@ -29,14 +29,14 @@ FIT = ("a0_db", "fu_mhz", "fu0db_mhz", "fp2_mhz", "fz_mhz", "fp3_mhz", "qp2", "f
 PARAMS = ("a0", "fu", "fp2", "fz", "qp2", "rout", "cs1", "cs2", "cs3")
 MODEL = ("corner", "code", "q_model", "q_transistor", "q_error_pct")
 
-# where the design places the zero, the second pole and the pole of Rz, in GBW
+# where the plan placed the zero, the second pole and the pole of Rz, in GBW
 GBW_AIMS = {"zero_gbw": "1.0", "p2_gbw": "2.5", "rz_gbw": "8"}
 
 # benches that search the trim code; every other bench runs at the typical code
 SEARCHED = ("trim", "wake")
 
 VERDICTS = {
-    "PASS": "every check passed, so the design is signed off",
+    "PASS": "every check of the sign-off passed",
     "OPEN": "every check that failed is listed below, so the design is not signed off yet",
     "PARTIAL": "some checks were left out, so the design is not signed off",
     "FAIL": "a check failed that is not listed below, so the design is not signed off",
@@ -532,17 +532,18 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "",
         "The model bench fits the op-amp of the Verilog-A biquad to "
         f"{opamp_netlist(models)} at each corner, and compares the model's Q with the {models['tt']['netlist']}'s "
-        "at the code of the fit. The design "
-        f"places the zero, the second pole and the pole of Rz near {GBW_AIMS['zero_gbw']}, "
-        f"{GBW_AIMS['p2_gbw']} and {GBW_AIMS['rz_gbw']} times the GBW. The summing-node capacitances are "
-        "those of s1, s2 and s3 to AC ground (switches, op-amp inputs and wiring).",
+        "at the code that the model trims to. The compensation was planned with the zero, the second pole and "
+        f"the pole of Rz near {GBW_AIMS['zero_gbw']}, {GBW_AIMS['p2_gbw']} and {GBW_AIMS['rz_gbw']} times the GBW. "
+        "Where the fit finds the two poles as a complex pair (its Q above 0.5), both rows give the pair's "
+        "frequency. The summing-node capacitances are those of s1, s2 and s3 to AC ground (switches, op-amp "
+        "inputs and wiring) at that code.",
         "",
         *opamp_table(models),
         "",
         "## What is not met",
         "",
         f"The run's verdict is {verdict}, which means that {VERDICTS[verdict]}. "
-        "Each item of the pending list names what is open and why.",
+        "The project's pending list still names the items below, each with what is open and why.",
         "",
         *table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in items]),
         "",

@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` in `make test`, the run that CI repeats, at the commit that this README describes. Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice`, from the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, and the other benches run at the typical code 12.
+The figures below come from `signoff run signoff/novif.toml` in `make test`, the run that CI repeats, at the commit that this README describes. Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice`, from the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 12. Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -157,11 +157,11 @@ The model reads about 6% low at every corner. Four parts of the transistor filte
 
 ![Pole Q against GBW](doc/q_against_gbw.png)
 
-RECORD_SUMMARY
+The record (`make record` at commit 0c3884e, model and anchors at tt) reads as follows. The NOVIF loop's pole Q is 9.30 at 30 MHz, passes 13 near 90 MHz and holds 13.2 to 13.6 from 100 to 450 MHz. The conventional loop is unstable up to 343.6 MHz, where its pair crosses into the left half-plane, against 4 Q f0 = 280 MHz from the first-order law Q/(1 - 4 Q w0/wu). The law leaves out the summing-node capacitance, which raises each integrator's error at f0 by about 1 + cs/C, and the op-amp's output resistance. Without cs1 to cs3 the model's crossing moves to about 310 MHz, and with rout near zero as well to about 290 MHz (runs of `novif.gbw_record` on edited parameters, not committed). At the fitted GBW the extracted filter rings down with a pole Q of 14.17 at 4.965 MHz, against 13.31 from the model, and the same cells wired as the conventional loop grow with a pole Q of -7.88, against -7.56 from the model, although their -3 dB bandwidth reads a clean +7.88.
 
 ### Planted fault of the model
 
-`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 213.5 MHz, the pair at 620 MHz with a Q of 1.97) while the transistor filter's Q rises. `signoff run` catches it by model_q: FAULT_SUMMARY
+`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 213.5 MHz, the pair at 620 MHz with a Q of 1.97) while the transistor filter's Q rises. `signoff run` catches it by model_q: -14.32, -17.21 and -12.07% at tt, ss_cold and ff_hot, with the model at Q 14.16 against 16.52 on transistors at tt (faults check of `signoff run signoff/novif.toml`). Without the fault the model's error is -6.04% at tt.
 
 ## Using it
 
