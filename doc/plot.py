@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # NOVIF plots
 
-import re
 import sys
 from pathlib import Path
 
@@ -20,17 +19,6 @@ SIZE = (6, 3.6)
 DPI = 90
 
 
-def logged(folder, name):
-    """An integer figure that a command bench printed to its log."""
-    path = folder / "command.log"
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: missing")
-    found = re.search(rf"(?m)^{name} = (-?\d+)$", path.read_text())
-    if not found:
-        raise measure.MeasureError(f"{path}: no line '{name} = N'")
-    return int(found[1])
-
-
 def title(axis, what, netlist, command):
     axis.set_title(f"{what}, {netlist}\n{command}", fontsize=9)
 
@@ -41,7 +29,7 @@ def trimmed_response(run, folder, command):
     netlists = set()
     for corner in CORNERS:
         bench = run / "spec" / "trim" / corner
-        code = logged(bench, "code")
+        code = datasheet.logged(bench, "code")
         path = bench / f"code{code:02d}" / "ac.txt"
         header, data = measure.read_table(path)
         gain = 20 * np.log10(np.abs(measure.column(header, data, "v(out)", path)))
@@ -62,7 +50,7 @@ def wake_envelope(run, folder, command):
     netlists = set()
     for corner in CORNERS:
         bench = run / "spec" / "wake" / corner
-        phase = logged(bench, "phase_deg")
+        phase = datasheet.logged(bench, "phase_deg")
         path = bench / f"wake{phase:03d}" / "wake.txt"
         header, data = measure.read_table(path, until=wake.RUN_S)
         time, out = data[:, 0], measure.column(header, data, "v(out)", path)

@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from novif import spice
+from novif import record, spice
 from novif.measure import MeasureError
 from novif.spice import ROOT
 
@@ -180,11 +180,12 @@ def netlist(folder):
     return f"schematic ({', '.join(found)})"
 
 
-def trimmed_code(folder):
+def logged(folder, name):
+    """An integer figure that a command bench printed to its log."""
     path = Path(folder) / "command.log"
-    found = re.search(r"(?m)^code = (\d+)$", text(path))
+    found = re.search(rf"(?m)^{name} = (-?\d+)$", text(path))
     if not found:
-        raise MeasureError(f"{path}: no line 'code = N'")
+        raise MeasureError(f"{path}: no line '{name} = N'")
     return int(found[1])
 
 
@@ -262,14 +263,6 @@ def git(*words):
     if done.returncode:
         raise MeasureError(f"git {' '.join(words)}: {done.stderr.strip()}")
     return done.stdout.strip()
-
-
-def commit(outputs):
-    """The commit of the tree, marked dirty when a tracked file other than the outputs differs from it."""
-    name = git("describe", "--always")
-    changed = git("status", "--porcelain", "--untracked-files=no").splitlines()
-    paths = [line[3:].split(" -> ")[-1] for line in changed]
-    return f"{name}-dirty" if [path for path in paths if path not in outputs] else name
 
 
 def stale_inputs(report, path):
@@ -453,7 +446,7 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
     status = read_status(run / "spec" / "table.md", rows)
     labels = {name: row_netlist(run, row, values.get(name, {})) for name, row in rows.items()
               if values.get(name) or (run / "spec" / row["figure"].split(".")[0]).is_dir()}
-    codes = [trimmed_code(run / "spec" / "trim" / corner) for corner in CORNERS]
+    codes = [logged(run / "spec" / "trim" / corner, "code") for corner in CORNERS]
     models = {corner: read_model(run, corner) for corner in CORNERS}
 
     # read the project's documents
@@ -477,7 +470,7 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
 
     # stamp the sources
     outputs = {os.path.relpath(output.resolve(), ROOT), *OUTPUTS}
-    stamp = commit(outputs)
+    stamp = record.stamp("|".join(re.escape(path) + "$" for path in sorted(outputs)))
     count, stale = stale_inputs(report, report_path)
     if stale:
         print(f"warning: the run read other versions of {', '.join(stale)}", flush=True)

@@ -4,19 +4,17 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import shlex
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from novif import poles, record
+from novif import model, poles, record, spice
 from novif.measure import MeasureError
-from novif.spice import FAILURE, ROOT
+from novif.spice import ROOT
 
 MODEL = ROOT / "model" / "novif_biquad.va"
 OSDI = ROOT / "build" / "model" / "novif_biquad.osdi"
@@ -33,25 +31,6 @@ DESIGN_Q, DESIGN_F0_HZ = 14.0, 5e6
 
 # two ngspice runs at once, each on one thread, because the machine is shared
 RUNS_AT_ONCE = 2
-
-DECK = """\
-* NOVIF biquad model, {loop} loop, fu = {fu_mhz:.3f} MHz
-vin src 0 dc 0 ac 1
-rsrc src in 1k
-nbq in out lp x3 bq
-rload out 0 10k
-cload out 0 0.5p
-.model bq novif_biquad {parameters}
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-ac dec 400 1meg 25meg
-wrdata ac.txt v(out)
-.endc
-.end
-"""
-
 
 def law(fu):
     """Q of the conventional loop from the first-order law, Q / (1 - 4 Q w0 / wu)."""
@@ -102,17 +81,14 @@ def at_fu(parameters, fu, loop):
 
 
 def simulate(folder, loop, fu, parameters, osdi):
-    """f0 and signed Q of one loop at one fu."""
+    """f0 and signed Q of one loop at one fu, from the model bench's own deck."""
     folder.mkdir(parents=True, exist_ok=True)
-    words = " ".join(f"{name}={value:.10g}" for name, value in at_fu(parameters, fu, loop).items())
-    (folder / "run.sp").write_text(DECK.format(loop=loop, fu_mhz=fu / 1e6, parameters=words, osdi=osdi))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failure = FAILURE.search(log) or re.search(r"(?im)^.*(unknown parameter|unrecognized parameter).*$", log)
-    if done.returncode or failure:
-        raise MeasureError(f"ngspice failed in {folder}: {failure[0] if failure else f'exit code {done.returncode}'}")
+
+    # load the model as signoff does, from a .spiceinit of the run's own
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    title = f"* NOVIF biquad model, {loop} loop, fu = {fu / 1e6:.3f} MHz\n"
+    spice.execute(title + model.model_deck(at_fu(parameters, fu, loop)) + "\n.end\n", folder,
+                  {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
     centre, q, _ = poles.read(folder / "ac.txt")
     return centre, q
 

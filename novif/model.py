@@ -210,10 +210,14 @@ def wiring(netlist, trim_code):
 
 # Model and transistor responses
 
+def model_deck(parameters):
+    """The body of the model's AC deck with the fitted parameters on its .model card."""
+    card = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+    return f".model biquad novif_biquad {card}\n" + spice.deck_at_code("model_ac.sp", 0)
+
+
 def model_response(folder, parameters):
-    card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    body = f".model biquad novif_biquad {card}\n" + spice.deck_at_code("model_ac.sp", 0)
-    spice.run(body, folder, "NOVIF model biquad")
+    spice.run(model_deck(parameters), folder, "NOVIF model biquad")
     return response(folder)
 
 

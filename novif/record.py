@@ -104,15 +104,17 @@ def table(entries):
     return lines
 
 
-def stamp():
-    """The commit of the tree as a run starts, flagged if files that runs read differ from it."""
+# documents and this writer, which no run reads
+NOT_READ = r"doc/|README\.md|signoff/pending|novif/record\.py"
+
+
+def stamp(ignored=NOT_READ):
+    """The commit of the tree, flagged if a tracked file other than those ignored differs from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-
-    # Ignore the documents and this writer, which no run reads
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True).stdout.splitlines()
-    dirty = [line for line in changed if not re.match(r".. (doc/|README\.md|signoff/pending|novif/record\.py)", line)]
+    dirty = [line for line in changed if not re.match(rf".. ({ignored})", line)]
     return f"{commit} with uncommitted changes" if dirty else commit
 
 

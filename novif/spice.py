@@ -10,7 +10,8 @@ from novif.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                     r"no such vector|Unable to open|Undefined parameter|could not find a valid modelname", re.M)
+                     r"no such vector|Unable to open|Undefined parameter|could not find a valid modelname|"
+                     r"[Uu]nknown parameter|[Uu]nrecognized parameter", re.M)
 
 
 def run_folder():
@@ -50,13 +51,18 @@ def run(body, folder, title):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and the cells")
+    return execute(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n", folder)
+
+
+def execute(deck, folder, environment=None):
+    """Run a whole deck in its own folder and return the log, failing on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    (folder / "run.sp").write_text(deck)
 
     # one thread for each run, as every bench
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, **(environment or {})})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     failure = FAILURE.search(log)
