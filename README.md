@@ -157,7 +157,7 @@ The model reads about 6% low at every corner. Four parts of the transistor filte
 
 ![Pole Q against GBW](doc/q_against_gbw.png)
 
-The record (`make record` at commit 0c3884e, model and anchors at tt) reads as follows. The NOVIF loop's pole Q is 9.30 at 30 MHz, passes 13 near 90 MHz and holds 13.2 to 13.6 from 100 to 450 MHz. The conventional loop is unstable up to 343.6 MHz, where its pair crosses into the left half-plane, against 4 Q f0 = 280 MHz from the first-order law Q/(1 - 4 Q w0/wu). The law leaves out the summing-node capacitance, which raises each integrator's error at f0 by about 1 + cs/C, and the op-amp's output resistance. Without cs1 to cs3 the model's crossing moves to about 310 MHz, and with rout near zero as well to about 290 MHz (runs of `novif.gbw_record` on edited parameters, not committed). At the fitted GBW the extracted filter rings down with a pole Q of 14.17 at 4.965 MHz, against 13.31 from the model, and the same cells wired as the conventional loop grow with a pole Q of -7.88, against -7.56 from the model, although their -3 dB bandwidth reads a clean +7.88.
+The record (`make record` at commit 8a48bd4, model and anchors at tt) reads as follows. The NOVIF loop's pole Q is 9.30 at 30 MHz, passes 13 near 90 MHz and holds 13.2 to 13.6 from 100 to 450 MHz. The conventional loop is unstable up to 343.6 MHz, where its pair crosses into the left half-plane, against 4 Q f0 = 280 MHz from the first-order law Q/(1 - 4 Q w0/wu). The law leaves out the summing-node capacitance, which raises each integrator's error at f0 by about 1 + cs/C, and the op-amp's output resistance. Without cs1 to cs3 the model's crossing moves to about 310 MHz, and with rout near zero as well to about 290 MHz (runs of `novif.gbw_record` on edited parameters, not committed). At the fitted GBW the extracted filter rings down with a pole Q of 14.17 at 4.965 MHz, against 13.31 from the model, and the same cells wired as the conventional loop grow with a pole Q of -7.88, against -7.56 from the model, although their -3 dB bandwidth reads a clean +7.88.
 
 ### Planted fault of the model
 
