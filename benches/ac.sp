@@ -1,13 +1,14 @@
 NOVIF AC response
 .include ../cells/novif.spice
 .include typical.inc
+.include code.inc
 .include fixture.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vin src mid dc 0 ac 1
 rsrc src in 1k
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control
 set wr_singlescale

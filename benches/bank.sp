@@ -4,7 +4,7 @@ NOVIF trim capacitor bank
 * Hold sum at vcm as an ideal virtual ground
 vtop top 0 dc {vdd/2} ac 1
 vsum sum 0 {vdd/2}
-xtrim top sum 0 t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xtrim top sum 0 t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 
 * Drive the trim pins through 1 kOhm
 vdrive4 drive4 0 0

@@ -16,7 +16,7 @@ vt3 trim3 0 {vdd}
 vt2 trim2 0 {vdd}
 vt1 trim1 0 0
 vt0 trim0 0 0
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control
 save out

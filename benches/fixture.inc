@@ -1,11 +1,13 @@
 * NOVIF bench fixture
 
-* trim pins from the parameter code
-vt4 p4 0 {vdd*floor(code/16)}
-vt3 p3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 p2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 p1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 p0 0 {vdd*(code-2*floor(code/2))}
+* trim pins from the parameter code, through the bits of code.inc
+vt5 p5 0 {vdd*bit5}
+vt4 p4 0 {vdd*bit4}
+vt3 p3 0 {vdd*bit3}
+vt2 p2 0 {vdd*bit2}
+vt1 p1 0 {vdd*bit1}
+vt0 p0 0 {vdd*bit0}
+rt5 p5 trim5 1k
 rt4 p4 trim4 1k
 rt3 p3 trim3 1k
 rt2 p2 trim2 1k

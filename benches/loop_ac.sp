@@ -4,6 +4,7 @@ NOVIF resonator loop alone, AC response
 * enable and trim bits at the rails. The filter's own ac bench runs the same loop with the real bias and reference.
 .include ../cells/novif_loop.spice
 .include typical.inc
+.include code.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -13,24 +14,26 @@ iib1 vdd ib1 dc 40u
 iib2 vdd ib2 dc 40u
 iib3 vdd ib3 dc 40u
 
-* trim bits and their inverses from the parameter code, by the formulas of fixture.inc
-vt4 t4 0 {vdd*floor(code/16)}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0 0 {vdd*(code-2*floor(code/2))}
-vt4b t4b 0 {vdd*(1-floor(code/16))}
-vt3b t3b 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
-vt2b t2b 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
-vt1b t1b 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
-vt0b t0b 0 {vdd*(1-code+2*floor(code/2))}
+* trim bits and their inverses from the parameter code
+vt5 t5 0 {vdd*bit5}
+vt4 t4 0 {vdd*bit4}
+vt3 t3 0 {vdd*bit3}
+vt2 t2 0 {vdd*bit2}
+vt1 t1 0 {vdd*bit1}
+vt0 t0 0 {vdd*bit0}
+vt5b t5b 0 {vdd*(1-bit5)}
+vt4b t4b 0 {vdd*(1-bit4)}
+vt3b t3b 0 {vdd*(1-bit3)}
+vt2b t2b 0 {vdd*(1-bit2)}
+vt1b t1b 0 {vdd*(1-bit1)}
+vt0b t0b 0 {vdd*(1-bit0)}
 
 * 1 kOhm source, as in the filter's bench
 vin src vcm dc 0 ac 1
 rsrc src in 1k
 
 * breaks joined: a1o to out, x3f and x3c to x3
-xloop vdd 0 in out out lp x3 x3 x3 vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_loop
+xloop vdd 0 in out out lp x3 x3 x3 vcm ib1 ib2 ib3 en enb t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_loop
 
 * next biquad, as in fixture.inc
 rload out vcm 10k

@@ -3,22 +3,25 @@ NOVIF trim bank driven from its summing side, for the model
 * The current into the top is the bank's own capacitance, and the rest of the sum side's current is
 * what the switches and plates add to the summing node.
 .include typical.inc
+.include code.inc
 
 vtop top 0 {vdd/2}
 vsum sum 0 dc {vdd/2} ac 1
-xtrim top sum 0 t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xtrim top sum 0 t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 
-* trim bits and their inverses from the parameter code, by the formulas of fixture.inc
-vt4 t4 0 {vdd*floor(code/16)}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0 0 {vdd*(code-2*floor(code/2))}
-vt4b t4b 0 {vdd*(1-floor(code/16))}
-vt3b t3b 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
-vt2b t2b 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
-vt1b t1b 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
-vt0b t0b 0 {vdd*(1-code+2*floor(code/2))}
+* trim bits and their inverses from the parameter code
+vt5 t5 0 {vdd*bit5}
+vt4 t4 0 {vdd*bit4}
+vt3 t3 0 {vdd*bit3}
+vt2 t2 0 {vdd*bit2}
+vt1 t1 0 {vdd*bit1}
+vt0 t0 0 {vdd*bit0}
+vt5b t5b 0 {vdd*(1-bit5)}
+vt4b t4b 0 {vdd*(1-bit4)}
+vt3b t3b 0 {vdd*(1-bit3)}
+vt2b t2b 0 {vdd*(1-bit2)}
+vt1b t1b 0 {vdd*(1-bit1)}
+vt0b t0b 0 {vdd*(1-bit0)}
 
 .control
 set wr_singlescale

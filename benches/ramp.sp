@@ -20,7 +20,7 @@ vt3 trim3 0 pwl(0 0 {ramp_end} {vdd})
 vt2 trim2 0 pwl(0 0 {ramp_end} {vdd})
 vt1 trim1 0 0
 vt0 trim0 0 0
-xdut vdd 0 vdd trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control
 save vcm out

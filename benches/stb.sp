@@ -1,13 +1,14 @@
 NOVIF loop stability
 .include ../cells/novif.spice
 .include typical.inc
+.include code.inc
 .include fixture.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vin src mid dc 0
 rsrc src in 1k
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm a1o x3 x3f x3c vfo novif_open
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm a1o x3 x3f x3c vfo novif_open
 
 * probes, driver side second
 * A1 at its output, A3 in its R_f branch, the integrator-inverter loop in the C2 branch, the follower at its output
@@ -20,20 +21,15 @@ iloop 0 x3c dc 0 ac 0
 vbuffer vcm vfo dc 0 ac 0
 ibuffer 0 vcm dc 0 ac 0
 
-.csparam supply = {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
 save a1o out x3 x3f x3c vfo vcm va1#branch va3#branch vloop#branch vbuffer#branch
 
 * both ends of the trim range, since C1 and C2 move the loop gains
-foreach code 0 31
-  let level = supply*$code/31
-  alter vt4 dc = level
-  alter vt3 dc = level
-  alter vt2 dc = level
-  alter vt1 dc = level
-  alter vt0 dc = level
+foreach code 0 63
+  alterparam code = $code
+  reset
 
   * inject a voltage, then a current, at each break in turn
   foreach break a1 a3 loop buffer

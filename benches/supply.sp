@@ -1,6 +1,7 @@
 NOVIF supply and power-down current
 .include ../cells/novif.spice
 .include typical.inc
+.include code.inc
 .include fixture.inc
 
 vsup vdd 0 {vdd}
@@ -8,7 +9,7 @@ vsup vdd 0 {vdd}
 ven en 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 vin src mid dc 0
 rsrc src in 1k
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 * integrate with gear, because trapezoidal steps ring by about 10 uA in the supply current once the
 * large capacitors float in power-down, which the averages below would then read

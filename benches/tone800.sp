@@ -1,6 +1,7 @@
 NOVIF 5 MHz tone at 800 mVpp output
 .include ../cells/novif.spice
 .include typical.inc
+.include code.inc
 .include fixture.inc
 
 vsup vdd 0 {vdd}
@@ -8,7 +9,7 @@ ven en 0 {vdd}
 * 28.6 mV from the source gives 800 mVpp at the output, twice the tone row's level
 vin src mid dc 0 sin(0 28.6m 5meg)
 rsrc src in 1k
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control
 set wr_singlescale

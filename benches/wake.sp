@@ -1,6 +1,7 @@
 NOVIF wake-up with the tone on
 .include ../cells/novif.spice
 .include typical.inc
+.include code.inc
 .include fixture.inc
 
 vsup vdd 0 {vdd}
@@ -10,7 +11,7 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 .param phase=0
 vin src mid dc 0 sin(0 14.3m 5meg 0 0 {phase})
 rsrc src in 1k
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control
 set wr_singlescale

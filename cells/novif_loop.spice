@@ -1,6 +1,6 @@
 * NOVIF resonator loop
 
-.subckt novif_loop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en enb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
+.subckt novif_loop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en enb t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b
 
 * lossy integrator A1 (bandpass output)
 xa1 vdd vss vcm s1 a1o ib1 en enb novif_opamp
@@ -22,7 +22,7 @@ xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 xrq14 q13 s1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 * C1, trimmed
-xc1 out s1 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xc1 out s1 vss t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 * R_O1 closes the resonator from lp
 xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 
@@ -30,7 +30,7 @@ xro1 lp s1 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 xa2 vdd vss s2 vcm lp ib2 en enb novif_opamp
 xro2 out s2 vss sky130_fd_pr__res_high_po w=1.41 l=41.8
 * C2, trimmed, returned from A3 so that A3's lag becomes lead in this loop
-xc2 x3c s2 vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xc2 x3c s2 vss t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 
 * unity inverter A3
 xa3 vdd vss vcm s3 x3 ib3 en enb novif_opamp
@@ -44,26 +44,29 @@ xcf s3 x3f sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * balance of the compensation
 * R_3 raises A3's noise gain by what the trim switches and the op-amp inputs add on s1 and s2
 * (1/beta3 = 1/beta1 + 1/beta2). That capacitance grows with the code, so legs switched by the
-* three upper bits add conductance in step with it. Every leg returns to r3n, which C_3 holds at
+* four upper bits add conductance in step with it. Every leg returns to r3n, which C_3 holds at
 * AC ground and which carries no DC current, so vcm sees no load when A3 is off.
 xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=110
 * The legs are not binary. The drawn plate tracks of bits 3 and 2 add more capacitance to vss than
 * their switches' share, so leg 3 is nearly as strong as leg 4.
+* The range bit's switch and plates match bit 4's, so its leg is bit 4's.
+xr3_5 g5 r3n vss sky130_fd_pr__res_high_po w=0.35 l=98
 xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=98
 xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=106
 xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=212
 * Switches sit on the s3 end, so an off leg hangs from r3n and leaves only a junction on s3. At 4 um
 * they stay out of subthreshold at ss_cold, where a 1 um device gave 38 kOhm.
+xg3_5 s3 t5 g5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xg3_4 s3 t4 g4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xg3_3 s3 t3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xg3_2 s3 t2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* 10 pF turns the return by about 10 degrees at code 31 and 3.8 MHz, which the legs' values absorb
+* 10 pF turns the return by about 10 degrees at the top code and 3.8 MHz, which the legs' values absorb
 xc3 r3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * load dummies
 * A3 drives C2 into a virtual ground, so A1 and A2 each drive an equal bank on the same code. Their switches
 * return to vss, which is an AC ground like s2 and keeps signal current out of vcm.
-xd1 out vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
-xd2 lp vss vss t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b novif_trim
+xd1 out vss vss t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
+xd2 lp vss vss t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 
 .ends novif_loop

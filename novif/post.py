@@ -9,8 +9,8 @@ from novif.measure import MeasureError
 TONE_HZ = 5e6
 
 # breaks of the stb bench: driver side, load side, probe, lowest frequency of the crossing read
-# The loops that enclose the resonator also cross 0 dB near f0, which no code takes above 8.2 MHz at a
-# locked corner, so their margins are read above 20 MHz. The follower's loop crosses near 0.5 MHz.
+# The loops that enclose the resonator also cross 0 dB near f0, which no code takes above about 10 MHz at a
+# locked corner (ff_cold, code 0), so their margins are read above 20 MHz, twice that. The follower's loop crosses near 0.5 MHz.
 BREAKS = {
     "a1": ("v(a1o)", "v(out)", "i(va1)", 20e6),
     "a3": ("v(x3)", "v(x3f)", "i(va3)", 20e6),
@@ -18,7 +18,7 @@ BREAKS = {
     "buffer": ("v(vfo)", "v(vcm)", "i(vbuffer)", 0.0),
 }
 # trim codes that the stb bench runs
-STB_CODES = (0, 31)
+STB_CODES = (0, 63)
 
 
 def response(folder):
