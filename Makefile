@@ -3,14 +3,22 @@
 CONFIG := signoff/novif.toml
 CORES ?= $(shell nproc)
 CORNER ?= tt
+# the five locked corners; ss and ff stand for ss_cold and ff_hot
+CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
 SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
+SIGNOFF_CORNER_ss_cold := ss_cold
+SIGNOFF_CORNER_ff_hot := ff_hot
+SIGNOFF_CORNER_ss_hot := ss_hot
+SIGNOFF_CORNER_ff_cold := ff_cold
+CORNER_NAMES := tt, ss_cold (ss), ff_hot (ff), ss_hot or ff_cold
+TYPICAL_CODE := $(shell sed -n 's/^\.param code=//p' benches/typical.inc)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds core test unit signoff clean mc codes tone800 ramp startup codestep crossings model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -29,31 +37,31 @@ $(MODEL_OSDI): model/novif_biquad.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# whole filter at typical: f0, Q, peak gain and the 5 MHz tone
-typ: deps
-	signoff sim $(CONFIG) ac tone --corner tt -j $(CORES) --out build/typ
+# whole filter at typical, without mismatch: f0, Q, peak gain, the 5 MHz tone's gain and THD
+typ: deps gds model-osdi
+	signoff sim $(CONFIG) ac tone --corner tt --samples 0 -j $(CORES) --out build/typ
 
-# the same, with the trim search, at the three locked corners
-corners: deps
-	signoff sim $(CONFIG) ac tone trim --corner tt,ss_cold,ff_hot -j $(CORES) --out build/corners
+# the same, with the trim search, at the five locked corners
+corners: deps gds model-osdi
+	signoff sim $(CONFIG) ac tone trim --corner $(CORNERS) --samples 0 -j $(CORES) --out build/corners
 
-# trim search at one corner: make trim CORNER=tt|ss|ff
-trim: deps
-	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 2; }
+# trim search at one corner: make trim CORNER=tt|ss_cold|ff_hot|ss_hot|ff_cold
+trim: deps gds model-osdi
+	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be $(CORNER_NAMES)"; exit 2; }
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER_$(CORNER)) -j $(CORES) --out build/trim-$(CORNER)
 
-# op-amp open loop in its in-circuit load at the three corners: A0, unity-gain frequency, margin, current
-opamp: deps
-	signoff sim $(CONFIG) opamp --corner tt,ss_cold,ff_hot -j $(CORES) --out build/opamp
+# op-amp open loop in its in-circuit load at the five corners: A0, unity-gain frequency, margin, current
+opamp: deps model-osdi
+	signoff sim $(CONFIG) opamp --corner $(CORNERS) -j $(CORES) --out build/opamp
 
-# PNG plots in doc/ from the trim, wake and stability benches at the three corners
-plots: plotdeps model-osdi
-	signoff sim $(CONFIG) trim stb wake --corner tt,ss_cold,ff_hot -j $(CORES) --out build/plots
+# PNG plots in doc/ from the trim, wake and stability benches at the five corners
+plots: plotdeps gds model-osdi
+	signoff sim $(CONFIG) trim stb wake --corner $(CORNERS) -j $(CORES) --out build/plots
 	$(PYTHON) doc/plot.py build/plots
 
-# model against the extracted transistor filter at the three corners: op-amp fit, summing-node capacitance, Q
+# model against the extracted transistor filter at the five corners: op-amp fit, summing-node capacitance, Q
 model: deps gds model-osdi
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(CORES) --out build/model/run
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(CORES) --out build/model/run
 
 # datasheet and its plots from the filter's last sign-off run, which runs first when there is none
 datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-novif)
@@ -64,9 +72,17 @@ datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-no
 signoff-novif: deps gds model-osdi
 	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
 
-# drawn loop and op-amp under build/gds and the picture in doc/, with the klayout module of PYTHON_EXE
+# drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
 gds:
-	$(PYTHON_EXE) layout/novif_loop.py build/gds doc/novif_loop.png
+	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
+
+# the layout picture of the README and the datasheet
+picture: gds
+	cp build/gds/novif_loop.png doc/novif_loop.png
+
+# extracted loop at build/extracted/novif_loop.spice, the netlist that every bench simulates
+extract: gds
+	signoff extract signoff/novif_loop.toml novif_loop
 
 # the drawn loop and its sign-off: DRC, LVS, extraction and Q on the extracted loop
 core: deps gds
@@ -103,34 +119,38 @@ define record
 	@echo "wrote $(4)"
 endef
 
-# 30 fixed-seed mismatch samples after trim: make mc CORNER=tt|ss|ff
-mc: deps
-	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 2; }
+# 30 fixed-seed mismatch samples after trim: make mc CORNER=tt|ss_cold|ff_hot|ss_hot|ff_cold
+mc: deps gds model-osdi
+	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be $(CORNER_NAMES)"; exit 2; }
 	$(call record,mc-$(CORNER),$(CONFIG) trim --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 30,mc,doc/records/mc_$(SIGNOFF_CORNER_$(CORNER)).rst)
 
 # Q at both ends of the trim range and at the typical code, at tt
-codes: deps
-	$(call record,codes,$(CONFIG) ac --corner tt --samples 0 --at code=0$(comma)12$(comma)31,codes,doc/records/codes.rst)
+codes: deps gds model-osdi
+	$(call record,codes,$(CONFIG) ac --corner tt --samples 0 --at code=0$(comma)$(TYPICAL_CODE)$(comma)63,codes,doc/records/codes.rst)
 
 # 5 MHz tone at 800 mVpp output: THD and the trim plates' voltage range
-tone800: deps
+tone800: deps gds model-osdi
 	$(call record,tone800,records/novif.toml tone800 --corner tt,tone800,doc/records/tone800.rst)
 
-# whole filter from supply ramps of 1 us and 100 us with en high, at the three corners
-ramp: deps
-	$(call record,ramp,records/novif.toml ramp --corner tt$(comma)ss_cold$(comma)ff_hot --at ramp=1u$(comma)100u,ramp,doc/records/ramp.rst)
+# whole filter from supply ramps of 1 us and 100 us with en high, at the five corners
+ramp: deps gds model-osdi
+	$(call record,ramp,records/novif.toml ramp --corner $(CORNERS) --at ramp=1u$(comma)100u,ramp,doc/records/ramp.rst)
 
 # start-up after a 0 V ramp over 30 mismatch samples at ss_cold
-startup: deps
+startup: deps model-osdi
 	$(call record,startup,$(CONFIG) startup --corner ss_cold --samples 30,startup,doc/records/startup.rst)
 
-# bit 4 turned on while the filter runs
-codestep: deps
+# the range bit turned on while the filter runs
+codestep: deps gds model-osdi
 	$(call record,codestep,records/novif.toml codestep --corner tt,codestep,doc/records/codestep.rst)
 
-# shortest benches of each block at the five crossing corners
-crossings: deps
-	$(call record,crossings,crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low$(comma)ss_low_hot$(comma)ff_high_cold$(comma)ss_hot$(comma)ff_cold,crossings,doc/crossings.rst)
+# shortest benches of each block at the four crossing corners
+crossings: deps gds model-osdi
+	$(call record,crossings,crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low$(comma)ss_low_hot$(comma)ff_high_cold$(comma)fs_high_cold,crossings,doc/crossings.rst)
+
+# f0 at the typical code over temperature and supply at tt
+drift: deps gds model-osdi
+	$(call record,drift,$(CONFIG) ac --corner tt --samples 0 --at temp=-40$(comma)27$(comma)85 --at vdd=1.62$(comma)1.8$(comma)1.98,drift,doc/records/drift.rst)
 
 # pole Q against the op-amps' unity-gain frequency from the model at tt, with two transistor anchors
 record: plotdeps gds model-osdi

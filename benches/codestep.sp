@@ -1,5 +1,7 @@
 NOVIF trim code change while the filter runs
 .include ../cells/novif.spice
+.include typical.inc
+.include code.inc
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -9,13 +11,14 @@ rsrc src in 1k
 rload out mid 10k
 cload out 0 0.5p
 
-* Step the code from 12 to 28 at 5 us
-* Bit 4 turns on with a 10 ns edge, which moves the most charge of any single bit.
-vt4 trim4 0 pwl(0 0 5u 0 5.01u {vdd})
-vt3 trim3 0 {vdd}
-vt2 trim2 0 {vdd}
-vt1 trim1 0 0
-vt0 trim0 0 0
+* Step the range bit on at 5 us, from 32 below the typical code to the typical code
+* It switches 16 units in every bank with a 10 ns edge, as much charge as any single bit moves.
+vt5 trim5 0 pwl(0 0 5u 0 5.01u {vdd})
+vt4 trim4 0 {vdd*bit4}
+vt3 trim3 0 {vdd*bit3}
+vt2 trim2 0 {vdd*bit2}
+vt1 trim1 0 {vdd*bit1}
+vt0 trim0 0 {vdd*bit0}
 xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control

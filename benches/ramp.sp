@@ -1,5 +1,7 @@
 NOVIF supply ramp with en high
 .include ../cells/novif.spice
+.include typical.inc
+.include code.inc
 
 .include ramp.inc
 .csparam settle = {ramp + 30u}
@@ -14,12 +16,13 @@ rsrc src in 1k
 rload out mid 10k
 cload out 0 0.5p
 
-* typical code 12, bits 3 and 2 high
-vt4 trim4 0 0
-vt3 trim3 0 pwl(0 0 {ramp_end} {vdd})
-vt2 trim2 0 pwl(0 0 {ramp_end} {vdd})
-vt1 trim1 0 0
-vt0 trim0 0 0
+* typical code
+vt5 trim5 0 pwl(0 0 {ramp_end} {vdd*bit5})
+vt4 trim4 0 pwl(0 0 {ramp_end} {vdd*bit4})
+vt3 trim3 0 pwl(0 0 {ramp_end} {vdd*bit3})
+vt2 trim2 0 pwl(0 0 {ramp_end} {vdd*bit2})
+vt1 trim1 0 pwl(0 0 {ramp_end} {vdd*bit1})
+vt0 trim0 0 pwl(0 0 {ramp_end} {vdd*bit0})
 xdut vdd 0 vdd trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm novif
 
 .control

@@ -1,3 +1,3 @@
 * Typical trim code
 * This code centres f0 at tt, and the filter starts from it before any trim.
-.param code=12
+.param code=34

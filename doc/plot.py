@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from novif import datasheet, measure, post, trim, wake  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 HERE = Path(__file__).resolve().parent
 SIZE = (6, 3.6)
 DPI = 90
@@ -77,10 +77,10 @@ def loop_return_ratio(run, folder, command):
     netlists = set()
     for corner in CORNERS:
         bench = run / "spec" / "stb" / corner
-        path = bench / "stb_loop_31_v.txt"
+        path = bench / "stb_loop_63_v.txt"
         header, data = measure.read_table(path, until=3e9)
         voltage_ratio = -measure.column(header, data, driver, path) / measure.column(header, data, load, path)
-        path = bench / "stb_loop_31_i.txt"
+        path = bench / "stb_loop_63_i.txt"
         header, currents = measure.read_table(path, until=3e9)
         current = measure.column(header, currents, probe, path)
         ratio = measure.return_ratio(voltage_ratio, current / (1 - current))
@@ -90,7 +90,7 @@ def loop_return_ratio(run, folder, command):
         netlists.add(datasheet.netlist(bench))
     top.axhline(0, color="black", linewidth=0.6)
     top.set(ylabel="|T| (dB)", ylim=(-40, 60))
-    title(top, "integrator-inverter loop, code 31", " / ".join(sorted(netlists)), command)
+    title(top, "integrator-inverter loop, code 63", " / ".join(sorted(netlists)), command)
     bottom.axhline(180, color="black", linewidth=0.6)
     bottom.set(xlabel="frequency (MHz)", ylabel="phase of T, unwrapped (deg)", xlim=(0.1, 3000))
     for axis in (top, bottom):

@@ -190,26 +190,52 @@ def phase_margin(frequency, ratio, above=50e6):
 
 # Trim search
 
-def successive_approximation(centre, target, bits=5):
+# trim5 is a range bit of the weight of trim4, so codes 16 to 31 and 32 to 47 reach the same capacitance
+RANGE_UNITS = 16
+TRIM_UNITS = 48
+
+
+def trim_code(count):
+    """Pin code for a count of trim units: the range bit from 16 units on, and the five bits above it."""
+    if not 0 <= count < TRIM_UNITS:
+        raise MeasureError(f"no code gives {count} trim units")
+    return count if count < RANGE_UNITS else 32 + count - RANGE_UNITS
+
+
+def trim_units(code):
+    """Count of trim units that a pin code switches on."""
+    if not 0 <= code < 64:
+        raise MeasureError(f"code {code} is not a 6-bit code")
+    return RANGE_UNITS * (code >> 5) + (code & 31)
+
+
+def successive_approximation(centre, target):
     """Trim code whose centre frequency lies nearest the target.
 
-    centre(code) gives the centre frequency at a code and falls as the code rises. The search sets bits from the
-    most significant one, keeping each bit that leaves the frequency at or above the target, then compares the
-    result with the next code up, because the search alone can end a whole step from the best code.
+    centre(code) gives the centre frequency at a pin code and falls as the capacitance rises. The search sets
+    the bits of the unit count from the most significant one, keeping each bit that leaves the frequency at or
+    above the target, then compares the result with the next count up, because the search alone can end a
+    whole step from the best code. A count that both ranges reach is also compared with its twin in the low
+    range, since the two differ by the mismatch of bit 4 against the range bit.
     """
-    code = 0
     found = {}
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        found[trial] = centre(trial)
-        if found[trial] >= target:
-            code = trial
-    if code not in found:
-        found[code] = centre(code)
-    best = code
-    if code + 1 < 1 << bits:
-        if code + 1 not in found:
-            found[code + 1] = centre(code + 1)
-        if abs(found[code + 1] - target) < abs(found[code] - target):
-            best = code + 1
-    return best, found
+
+    def measure(code):
+        if code not in found:
+            found[code] = centre(code)
+        return found[code]
+
+    count = 0
+    for bit in reversed(range(6)):
+        trial = count | 1 << bit
+        if trial < TRIM_UNITS and measure(trim_code(trial)) >= target:
+            count = trial
+    candidates = [trim_code(count)]
+    if count + 1 < TRIM_UNITS:
+        candidates.append(trim_code(count + 1))
+    nearest = min(candidates, key=lambda code: abs(measure(code) - target))
+    if nearest >= 32 and trim_units(nearest) < 32:
+        twin = trim_units(nearest)
+        if abs(measure(twin) - target) < abs(found[nearest] - target):
+            nearest = twin
+    return nearest, found

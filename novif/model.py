@@ -28,7 +28,7 @@ RESISTORS = {
     "rf": ["xrf"],
     "r3": ["xr3"],
 }
-LEGS = {4: "xr3_4", 3: "xr3_3", 2: "xr3_2"}
+LEGS = {5: "xr3_5", 4: "xr3_4", 3: "xr3_3", 2: "xr3_2"}
 CAPACITORS = {"ca": "xca", "cf": "xcf", "c3": "xc3"}
 
 # nets of the extracted loop that carry signal, and the model node that each follows
@@ -50,7 +50,7 @@ WIRING = {
 
 
 def bits(code):
-    return {bit for bit in range(5) if code >> bit & 1}
+    return {bit for bit in range(6) if code >> bit & 1}
 
 
 def given_code():

@@ -15,11 +15,11 @@ NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in")
 INTRO = {
     "crossings": (
         "NOVIF at the crossings of the specification's ranges",
-        "Each block's shortest bench runs once at the five crossing corners of crossings/novif.toml, "
-        "outside CI. In ff_hot_low, ss_low_hot and ff_high_cold the passives and the transistors pull "
-        "apart, and trim can still reach 5 MHz. In ss_hot and ff_cold the passives and the temperature "
-        "push f0 the same way, which needs a capacitance ratio near 1.98, so the trim search is expected "
-        "to stop short by about -8% and +6%. Every figure is listed, misses too.",
+        "Each block's shortest bench runs once at the four crossing corners of crossings/novif.toml, "
+        "outside CI. In ff_hot_low and ss_low_hot the transistors and the passives pull apart at low "
+        "supply. In ff_high_cold and fs_high_cold the op-amps' unity-gain frequency is highest while the "
+        "passives hold f0 low, which tests A3's own loop at code 0. ss_hot and ff_cold, the passives' "
+        "extremes against temperature, are locked corners and run in CI. Every figure is listed, misses too.",
     ),
     "mc": (
         "Mismatch after trim",
@@ -28,8 +28,9 @@ INTRO = {
     ),
     "codes": (
         "Q across the trim range",
-        "The AC bench runs at codes 0, 12 and 31 at tt. With the balance of the compensation switched "
-        "with the code, Q must stay within 2% of its code-12 value at both ends of the range.",
+        "The AC bench runs at tt at code 0 (the lowest capacitance), at the typical code and at code 63 "
+        "(the highest). With the balance of the compensation switched with the code, Q must stay within "
+        "1% of its value at the typical code at both ends of the range.",
     ),
     "tone800": (
         "Tone at 800 mVpp",
@@ -50,9 +51,16 @@ INTRO = {
     ),
     "codestep": (
         "Code change while the filter runs",
-        "Bit 4 turns on at 5 us, which takes the code from 12 to 28 with the input at rest. The figure is "
-        "the largest excursion of out from its level before the change, and what is left of it from 5 us "
-        "after the change on.",
+        "The range bit trim5 turns on at 5 us with the input at rest, which adds 16 units to every bank "
+        "and takes the code from 32 below the typical code to the typical code. The figure is the largest "
+        "excursion of out from its level before the change, and what is left of it from 5 us after the "
+        "change on.",
+    ),
+    "drift": (
+        "Centre frequency over temperature and supply",
+        "The AC bench runs at tt at the typical code, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V. "
+        "The code is held fixed, so f0 moves with the resistors' temperature coefficient, and a code "
+        "found at one temperature does not hold at another.",
     ),
 }
 

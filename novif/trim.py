@@ -44,6 +44,7 @@ def main():
     except MeasureError as error:
         sys.exit(f"trim: {error}")
     print(f"code = {code}")
+    print(f"units = {measure.trim_units(code)}")
     print(f"f0_before_mhz = {before[0] / 1e6:.4f}")
     print(f"err_before_pct = {100 * (before[0] / TARGET_HZ - 1):.3f}")
     print(f"f0_mhz = {after[0] / 1e6:.4f}")

@@ -257,42 +257,81 @@ def table_search(table, target):
     return code, calls
 
 
-def trim_table():
-    # f0 falls as 1 / sqrt(C), with C = 44 + code units
-    return [5.5e6 * math.sqrt(56 / (44 + code)) for code in range(32)]
+def trim_table(fixed=38, range_weight=16.0):
+    # f0 falls as 1 / sqrt(C), with C = fixed + trim units, and trim5 weighing range_weight units
+    def capacitance(code):
+        return fixed + range_weight * (code >> 5) + (code & 31)
+    return [5.5e6 * math.sqrt(56 / capacitance(code)) for code in range(64)]
+
+
+def test_codes_and_units():
+    assert [measure.trim_code(count) for count in (0, 15, 16, 31, 32, 47)] == [0, 15, 32, 47, 48, 63]
+    assert all(measure.trim_units(measure.trim_code(count)) == count for count in range(48))
+    assert measure.trim_units(20) == measure.trim_units(36) == 20
+    with pytest.raises(MeasureError):
+        measure.trim_code(48)
+    with pytest.raises(MeasureError):
+        measure.trim_units(64)
 
 
 @pytest.mark.parametrize("offset", [0.2, 0.8])
 def test_search_finds_the_nearest_code(offset):
     table = trim_table()
-    # a target between codes 17 and 18, nearer 17 or nearer 18
-    target = table[17] + offset * (table[18] - table[17])
+    # a target between 9 and 10 trim units, nearer 9 or nearer 10
+    target = table[9] + offset * (table[10] - table[9])
     code, calls = table_search(table, target)
-    best = min(range(32), key=lambda k: abs(table[k] - target))
-    assert code == best == (17 if offset < 0.5 else 18)
-    assert len(set(calls)) <= 7
+    best = min(range(64), key=lambda k: abs(table[k] - target))
+    assert code == best == (9 if offset < 0.5 else 10)
+    assert len(set(calls)) <= 8
+
+
+@pytest.mark.parametrize("offset", [0.2, 0.8])
+def test_search_in_the_upper_range(offset):
+    table = trim_table()
+    # 40 and 41 units, codes 56 and 57
+    target = table[56] + offset * (table[57] - table[56])
+    code, _ = table_search(table, target)
+    assert code == (56 if offset < 0.5 else 57)
 
 
 def test_search_at_the_ends_of_the_range():
     table = trim_table()
     assert table_search(table, 9e6)[0] == 0
-    assert table_search(table, 1e6)[0] == 31
+    assert table_search(table, 1e6)[0] == 63
 
 
 def test_search_on_a_table_with_a_known_best_code():
     # the review's case: the plain search ends one step from the best code
-    table = [6.0e6 - 0.05e6 * code for code in range(32)]
+    table = [6.0e6 - 0.05e6 * measure.trim_units(code) for code in range(64)]
     target = table[12] - 0.049e6
     code, _ = table_search(table, target)
     assert code == 13
 
 
+@pytest.mark.parametrize("range_weight, expected", [(15.6, 20), (16.4, 20), (15.6, 36), (16.4, 36)])
+def test_search_best_code_in_the_overlap(range_weight, expected):
+    # 20 units lie in both ranges, as code 20 in the low range and code 36 with the range bit, which differ
+    # by the range bit's mismatch against bit 4. The target sits on one of the two.
+    table = trim_table(range_weight=range_weight)
+    target = table[expected]
+    code, calls = table_search(table, target)
+    best = min(range(64), key=lambda k: abs(table[k] - target))
+    assert code == best == expected
+    assert 20 in calls and 36 in calls
+
+
+def test_search_compares_the_twin_only_in_the_overlap():
+    table = trim_table(range_weight=15.6)
+    _, calls = table_search(table, table[56])
+    assert all(code >= 32 or code in (0, 1, 2, 4, 8, 16) for code in calls)
+
+
 # Worst code of the stability bench
 
-@pytest.mark.parametrize("low_code", [0, 31])
+@pytest.mark.parametrize("low_code", [0, 63])
 def test_stability_takes_the_smaller_margin(low_code):
     from novif.post import worst
-    margins = {0: (62.0, 70e6, 1), 31: (58.5, 68e6, 1)} if low_code == 31 else {0: (58.5, 68e6, 1), 31: (62.0, 70e6, 1)}
+    margins = {0: (62.0, 70e6, 1), 63: (58.5, 68e6, 1)} if low_code == 63 else {0: (58.5, 68e6, 1), 63: (62.0, 70e6, 1)}
     code, (margin, crossing, _) = worst(margins)
     assert code == low_code
     assert margin == 58.5
