@@ -520,7 +520,7 @@ PITCH_X = 6.6
 # the highest f0 that the trim reaches at ss_cold.
 PITCH_Y = 12.3
 STRAP_GAP = 2.65
-BANK_COLUMNS = 19
+BANK_COLUMNS = 23
 BANK_ROWS = ["d1", "d2", "d1", "d2", "c1", "c2", "c2", "c1", "c2", "c1", "c1", "c2", "d2", "d1", "d2", "d1"]
 # bank: bottom-plate net, side of its buses and switches (-1 left), sum net, plate prefix
 BANKS = {
@@ -530,9 +530,10 @@ BANKS = {
     "d2": ("lp", 1, "vss", "d2p"),
 }
 SWITCH_FINGER = 4.4
-BITS = 5
-FIXED_UNITS = 44
-BIT_ORDER = [4, 3, 2, 1, 0]
+FIXED_UNITS = 38
+# Bit 5 is a range bit of the same weight as bit 4
+UNITS = {5: 16, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
+BIT_ORDER = [5, 4, 3, 2, 1, 0]
 
 # Plate gaps hold met1 lanes that alternate vss and bit tracks, from 1 um off the capm edge. The first
 # bit lane is then 1.9 um off, which keeps its met3 stack pads 1.34 um (capm.11) clear of the units.
@@ -558,35 +559,41 @@ def unit(canvas, x, y, pad_x, pad_y):
 
 
 def bank_slots(mirrored):
-    """Give each of a bank's four rows of 19 slots its top-plate group: "sum", a bit, or None for a spare.
+    """Give each of a bank's four rows of 23 slots its top-plate group: "sum", a bit, or None for a spare.
 
-    Every row holds 4 units of bit 4 and 2 of bit 3 symmetric about the middle column, bit 2 sits in
-    the middle column, and bits 1 and 0 and the first spare sit next to it in the two inner rows.
+    Every row holds 4 units each of bits 5 and 4 and 2 of bit 3 symmetric about the middle column, bit 2
+    sits in the middle column, and bits 1 and 0 and the first spare sit next to it in the two inner rows.
     Further spares go in pairs to opposite corners, so the fixed units stay centred on the bank. An odd
-    one goes to column 6 of the second row, which the mirrored banks turn into column 12, so that C1 and
+    one goes to column 8 of the second row, which the mirrored banks turn into column 14, so that C1 and
     C2 together stay centred on the array.
     """
+    middle = BANK_COLUMNS // 2
+    last = BANK_COLUMNS - 1
     rows = []
     for _ in range(4):
         row = ["sum"] * BANK_COLUMNS
-        for column in (3, 7, 11, 15):
-            row[column] = 4
-        for column in (5, 13):
-            row[column] = 3
-        row[9] = 2
+        for offset in (4, 8):
+            row[middle - offset] = row[middle + offset] = 5
+        for offset in (2, 6):
+            row[middle - offset] = row[middle + offset] = 4
+        row[middle - 5] = row[middle + 5] = 3
+        row[middle] = 2
         rows.append(row)
-    rows[1][8], rows[2][10] = 1, 1
-    rows[1][10], rows[2][8] = 0, None
-    spares = 4 * BANK_COLUMNS - (2**BITS - 1) - FIXED_UNITS - 1
-    assert 0 <= spares <= 9, "from 35 to 44 fixed units"
+    rows[1][middle - 1], rows[2][middle + 1] = 1, 1
+    rows[1][middle + 1], rows[2][middle - 1] = 0, None
+
+    # Spread the spares
+    spares = 4 * BANK_COLUMNS - sum(UNITS.values()) - FIXED_UNITS - 1
+    assert 0 <= spares <= 8, "from 36 to 44 fixed units"
     if spares % 2:
-        rows[1][6] = None
-    for row, column in [(0, 0), (3, 18), (3, 0), (0, 18), (0, 1), (3, 17), (3, 1), (0, 17)][:spares - spares % 2]:
+        rows[1][middle - 3] = None
+    corners = [(0, 0), (3, last), (3, 0), (0, last), (0, 1), (3, last - 1), (3, 1), (0, last - 1)]
+    for row, column in corners[:spares - spares % 2]:
         rows[row][column] = None
     if mirrored:
         rows = [row[::-1] for row in rows]
     flat = [slot for row in rows for slot in row]
-    assert flat.count("sum") == FIXED_UNITS and all(flat.count(bit) == 2**bit for bit in range(BITS))
+    assert flat.count("sum") == FIXED_UNITS and all(flat.count(bit) == UNITS[bit] for bit in UNITS)
     return rows
 
 
@@ -759,13 +766,13 @@ def caps(layout):
     for side, (inner, outer) in ((-1, ("c1", "d1")), (1, ("c2", "d2"))):
         plates = [x for (s, _), x in buses.items() if s == side]
         near = min(plates) if side < 0 else max(plates)
-        width = 2 * SD + 2**BITS * 2 * (SD + 0.15)
+        width = 2 * SD + 4 * max(UNITS.values()) * (SD + 0.15)
         x0 = near - 3.0 - width if side < 0 else near + 3.0
         gate_x = x0 - 3.0 if side < 0 else x0 + width + 3.0
         for k, net in enumerate([f"t{bit}" for bit in BIT_ORDER] + [f"t{bit}b" for bit in BIT_ORDER]):
             x = gate_x - 0.8 * k if side < 0 else gate_x + 0.8 * k
             gates[(side, net)] = x
-        plan = ([(outer, bit) for bit in (4, 3)], [(inner, bit) for bit in BIT_ORDER],
+        plan = ([(outer, bit) for bit in (5, 4, 3)], [(inner, bit) for bit in BIT_ORDER],
                 [(outer, bit) for bit in (2, 1, 0)])
         # Start the upper group clear of the vss track of the row beside it
         starts = (0.5, middle[0] + 0.5, middle[1] + 1.5)
@@ -775,9 +782,13 @@ def caps(layout):
 
     # Join the vss lanes to their bus, except where a switch's vss tap lands beside them
     for side, ty in lane_ends:
-        if all(abs(ty - y) > 0.8 for s, y in taps if s == side):
-            vx = buses[(side, "vss")]
+        vx = buses[(side, "vss")]
+        beside = [y for s, y in taps if s == side and abs(ty - y) <= 0.8]
+        if not beside:
             canvas.stack("met1", "met2", vx - 0.2, ty - 0.2, vx + 0.2, ty + 0.2)
+        # Merge a lane with a tap that lands beside it on met1, because the gap between them can fall under met1.2
+        for y in beside:
+            canvas.box("met1", vx - 0.2, min(ty, y), vx + 0.2, max(ty, y))
 
     # Draw each met2 bus over its own joins, and bring the external ones up to the top edge as met3 stubs
     pins = []
@@ -806,7 +817,7 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
     """Draw one bit's switch and tie from height y and wire them to the buses; return the next free height."""
     top_net, _, total, prefix = BANKS[bank]
     plate = f"{prefix}{bit}"
-    nf = 2 * 2**bit
+    nf = 2 * UNITS[bit]
     sd = [plate if j % 2 == 0 else total for j in range(nf + 1)]
     width = nf * 0.15 + (nf + 1) * SD
     x = x0
@@ -884,7 +895,7 @@ for item in RESISTORS:
         raise SystemExit(f"{item[0]} is {LOOP_RESISTORS[item[0]][1]} um long in the schematic, not {item[3]}")
 
 # R_3 legs at w = 0.35, each a serpentine of equal segments
-LEGS = [(f"g{bit}", LOOP_RESISTORS[f"xr3_{bit}"][1], count) for bit, count in ((4, 5), (3, 5), (2, 10))]
+LEGS = [(f"g{bit}", LOOP_RESISTORS[f"xr3_{bit}"][1], count) for bit, count in ((5, 5), (4, 5), (3, 5), (2, 10))]
 LEG_PITCH = 2.2
 
 
@@ -926,7 +937,7 @@ def resistors(layout):
 
 
 def legs(layout):
-    """Draw the three R_3 legs as serpentines in one 0.35 um array with a dummy at each end,
+    """Draw the four R_3 legs as serpentines in one 0.35 um array with a dummy at each end,
     and their switches on the s3 side to the left."""
     canvas = Canvas(layout, "novif_legs")
     width = 0.35
@@ -1093,7 +1104,7 @@ def route(canvas, pins, y_low, y_high, labels, quiet=()):
 
 
 LOOP_PORTS = ["vdd", "vss", "in", "out", "a1o", "lp", "x3", "x3f", "x3c", "vcm", "ib1", "ib2", "ib3", "en", "enb",
-              "t4", "t3", "t2", "t1", "t0", "t4b", "t3b", "t2b", "t1b", "t0b"]
+              "t5", "t4", "t3", "t2", "t1", "t0", "t5b", "t4b", "t3b", "t2b", "t1b", "t0b"]
 # op-amp instance: name, ib port, and the loop nets on inp, inn and out
 AMPLIFIERS = [("xa1", "ib1", "vcm", "s1", "a1o"), ("xa3", "ib3", "vcm", "s3", "x3"), ("xa2", "ib2", "s2", "vcm", "lp")]
 
