@@ -46,14 +46,14 @@ xcf s3 x3f sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * (1/beta3 = 1/beta1 + 1/beta2). That capacitance grows with the code, so legs switched by the
 * four upper bits add conductance in step with it. Every leg returns to r3n, which C_3 holds at
 * AC ground and which carries no DC current, so vcm sees no load when A3 is off.
-xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=110
-* The legs are not binary. The drawn plate tracks of bits 3 and 2 add more capacitance to vss than
-* their switches' share, so leg 3 is nearly as strong as leg 4.
-* The range bit's switch and plates match bit 4's, so its leg is bit 4's.
-xr3_5 g5 r3n vss sky130_fd_pr__res_high_po w=0.35 l=98
-xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=98
-xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=106
-xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=212
+xr3 s3 r3n vss sky130_fd_pr__res_high_po w=1.41 l=79.2
+* The legs are not binary, because the drawn plate tracks add capacitance to vss that does not follow
+* the bits' weights. They were set on the extracted loop for a flat Q at codes 0, 34 and 63
+* at tt (one ac run of each setting).
+xr3_5 g5 r3n vss sky130_fd_pr__res_high_po w=0.35 l=70.6
+xr3_4 g4 r3n vss sky130_fd_pr__res_high_po w=0.35 l=127.4
+xr3_3 g3 r3n vss sky130_fd_pr__res_high_po w=0.35 l=169.6
+xr3_2 g2 r3n vss sky130_fd_pr__res_high_po w=0.35 l=275.6
 * Switches sit on the s3 end, so an off leg hangs from r3n and leaves only a junction on s3. At 4 um
 * they stay out of subthreshold at ss_cold, where a 1 um device gave 38 kOhm.
 xg3_5 s3 t5 g5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
