@@ -14,6 +14,7 @@ SIGNOFF_CORNER_ss_hot := ss_hot
 SIGNOFF_CORNER_ff_cold := ff_cold
 CORNER_NAMES := tt, ss_cold (ss), ff_hot (ff), ss_hot or ff_cold
 TYPICAL_CODE := $(shell sed -n 's/^\.param code=//p' benches/typical.inc)
+ALL_CODES := $(shell seq -s , 0 63)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
@@ -124,9 +125,9 @@ mc: deps gds model-osdi
 	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "CORNER must be $(CORNER_NAMES)"; exit 2; }
 	$(call record,mc-$(CORNER),$(CONFIG) trim --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 30,mc,doc/records/mc_$(SIGNOFF_CORNER_$(CORNER)).rst)
 
-# Q at both ends of the trim range and at the typical code, at tt
+# Q at every code at tt, the typical code and both ends of the trim range among them
 codes: deps gds model-osdi
-	$(call record,codes,$(CONFIG) ac --corner tt --samples 0 --at code=0$(comma)$(TYPICAL_CODE)$(comma)63,codes,doc/records/codes.rst)
+	$(call record,codes,$(CONFIG) ac --corner tt --samples 0 --at code=$(ALL_CODES),codes,doc/records/codes.rst)
 
 # 5 MHz tone at 800 mVpp output: THD and the trim plates' voltage range
 tone800: deps gds model-osdi

@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from novif import record, spice
+from novif import measure, record, spice
 from novif.measure import MeasureError
 from novif.spice import ROOT
 
@@ -43,8 +43,8 @@ VERDICTS = {
 }
 
 IMAGES = (
-    ("trimmed_response.png", "Response after trim at the three corners"),
-    ("wake_envelope.png", "Tone envelope after en rises at the three corners"),
+    ("trimmed_response.png", "Response after trim at the five corners"),
+    ("wake_envelope.png", "Tone envelope after en rises at the five corners"),
     ("loop_return_ratio.png", "Return ratio of the integrator-inverter loop"),
     ("q_against_gbw.png", "Pole Q against the op-amps' GBW, from the model"),
     ("novif_loop.png", "The drawn loop"),
@@ -217,8 +217,8 @@ def pending(path):
     return items
 
 
-def mismatch_record(path):
-    """Command, commit and the range over the samples of each figure, from a record of make mc."""
+def record_table(path):
+    """The command, the commit and the rows of the first list-table of a record."""
     body = text(path)
     made = re.search(r"from ``(signoff sim [^`]+)``, run at commit ([^.\s]+(?: with uncommitted changes)?)\.", body)
     if not made:
@@ -237,6 +237,12 @@ def mismatch_record(path):
             break
     if not rows:
         raise MeasureError(f"{path}: an empty list-table")
+    return body, made, rows
+
+
+def mismatch_record(path):
+    """Command, commit and the range over the samples of each figure, from a record of make mc."""
+    body, made, rows = record_table(path)
     header = rows[0]
     samples = [row for row in rows[1:] if row[0].endswith("over the mismatch samples")]
     if len(samples) != 1 or len(samples[0]) != len(header):
@@ -256,6 +262,53 @@ def mismatch_record(path):
         raise MeasureError(f"{path}: no sentence naming the netlists")
     extracted = "extracted from its layout" in simulated[1]
     return corner, made[1], made[2], ranges, "extracted loop" if extracted else "schematic"
+
+
+def drift_record(path, codes_path, typical):
+    """f0 over temperature and supply at the typical code, and the trim step there, from make drift and make codes."""
+    _, made, rows = record_table(path)
+    header = rows[0]
+    if "f0_mhz" not in header:
+        raise MeasureError(f"{path}: no column f0_mhz")
+    found = {}
+    for row in rows[1:]:
+        where = re.fullmatch(r"tt temp=(-?[\d.]+) vdd=([\d.]+)", row[0])
+        if not where or len(row) != len(header):
+            raise MeasureError(f"{path}: a row reads {row[0]!r}")
+        found[(float(where[1]), float(where[2]))] = float(row[header.index("f0_mhz")])
+    if (27.0, 1.8) not in found:
+        raise MeasureError(f"{path}: no run at 27 C and 1.8 V")
+
+    # take the step from the typical code to the next unit up
+    _, _, code_rows = record_table(codes_path)
+    step_code = measure.trim_code(measure.trim_units(typical) + 1)
+    at = {}
+    for row in code_rows[1:]:
+        code = re.fullmatch(r"tt code=(\d+)(?:\.0)?", row[0])
+        if code:
+            at[int(code[1])] = float(row[code_rows[0].index("f0_mhz")])
+    if typical not in at or step_code not in at:
+        raise MeasureError(f"{codes_path}: no f0 at codes {typical} and {step_code}")
+    step = abs(at[step_code] / at[typical] - 1)
+    return made[1], made[2], found, step
+
+
+def drift(record_path, codes_path, typical):
+    command, stamp, found, step = drift_record(record_path, codes_path, typical)
+    nominal = found[(27.0, 1.8)]
+    body = []
+    for (temp, vdd), f0 in sorted(found.items()):
+        change = f0 / nominal - 1
+        body.append([f"{temp:g}", f"{vdd:g}", f"{f0:.4f}", f"{100 * change:+.2f}", f"{change / step:+.1f}"])
+    return [
+        f"At a fixed code, f0 follows the resistors' temperature coefficient. The table gives f0 at tt at the "
+        f"typical code {typical} from `{command}` at commit {stamp}, extracted loop, with the change in trim "
+        f"steps of {100 * step:.2f}% (the step from code {typical} to the next unit, from `make codes`). "
+        "A code found at one temperature does not hold f0 within 3% over the whole range, so the code must be "
+        "found at the operating condition.",
+        "",
+        *table(["Temperature (C)", "Supply (V)", "f0 (MHz)", "Change (%)", "Change (steps)"], body),
+    ]
 
 
 def git(*words):
@@ -495,7 +548,7 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "",
         "## Operating conditions",
         "",
-        f"Every figure below is simulated at the three corners that `{os.path.relpath(source, ROOT)}` locks.",
+        f"Every figure below is simulated at the {len(corners)} corners that `{os.path.relpath(source, ROOT)}` locks.",
         "",
         *operating(corners, source),
         "",
@@ -521,6 +574,10 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "",
         *mismatch(rows, values, labels, records, typical),
         "",
+        "## Drift over temperature",
+        "",
+        *drift(ROOT / "doc" / "records" / "drift.rst", ROOT / "doc" / "records" / "codes.rst", typical),
+        "",
         "## Op-amp model",
         "",
         "The model bench fits the op-amp of the Verilog-A biquad to "
@@ -545,7 +602,7 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "`make datasheet` draws the first three plots with `doc/plot.py` from the trim, wake and stb benches "
         "of the same run, and each title names the netlist and the command. The wake-up plot takes the worst of "
         "the four tone phases at each corner, shades the 1 dB band and marks where the envelope enters it for "
-        "good. The plot of pole Q against GBW comes from the model, and `make gds` draws the picture of the loop.",
+        "good. The plot of pole Q against GBW comes from the model, and `make picture` draws the picture of the loop.",
         "",
     ]
     for name, caption in IMAGES:

@@ -28,9 +28,11 @@ INTRO = {
     ),
     "codes": (
         "Q across the trim range",
-        "The AC bench runs at tt at code 0 (the lowest capacitance), at the typical code and at code 63 "
-        "(the highest). With the balance of the compensation switched with the code, Q must stay within "
-        "1% of its value at the typical code at both ends of the range.",
+        "The AC bench runs at tt at every code. Code 0 gives the lowest capacitance and code 63 the "
+        "highest, and codes 16 to 31 reach the same capacitance as codes 32 to 47. With the balance of "
+        "the compensation switched with the code, Q must stay within 1% of its value at the typical code "
+        "at both ends of the range. Bits 1 and 0 have no leg of R_3, so Q rises a little within each "
+        "group of four codes.",
     ),
     "tone800": (
         "Tone at 800 mVpp",
