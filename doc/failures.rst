@@ -91,3 +91,13 @@ Model Q 10% low with two real op-amp poles
 ------------------------------------------
 
 The first op-amp model of the Verilog-A biquad had A0, GBW, a zero and two real poles above it. Fitted to the op-amp bench from 1 kHz to 1 GHz, the two poles merged at 383 MHz, and the fit still left the model 2 degrees ahead of the transistors at 5 MHz, with the gain 3.5% too high between 1 and 10 MHz. The model's Q then missed the extracted filter by -9.85% at tt (model bench at tt, with that form). The open-loop gain holds two features that the form cannot follow: a pole-zero doublet near 6.5 MHz, where the output reaches the bias node nb through the sinks' Cgd, and a complex pair at 376 MHz formed by the second pole and the Rz pole. The model now has both, the fit ends at 600 MHz, and its misfit fell from 0.043 to 0.003 rms. model_q reads -4.16% at tt. The figure is sensitive because the balance that R_3 holds is set at f0, where a degree of op-amp phase moves the model's Q by a few percent.
+
+Q near 16 after the range bit
+-----------------------------
+
+With the range bit, the fixed part fell from 44 to 38 units and the banks grew to 23 columns, which raised the extracted wiring on s1 and s2 to 225 and 193 fF (193 and 166 fF before). The typical code also changed from bits 3 and 2 to the range bit and bit 1, so a different set of R_3 legs was on. With R_3 and its legs as they were (110, 98, 98, 106 and 212 um), Q on the extracted loop at tt read 15.99, 15.83 and 14.60 at codes 0, 34 and 63, and 15.61 at ff_hot in the loop's own bench. R_3 and each leg were then scaled in a copy of the extracted netlist, one ac run at tt per setting, and redrawn at 79.2 um for R_3 and 70.6, 127.4, 169.6 and 275.6 um for the legs of bits 5 to 2, which gave 14.01, 14.00 and 13.98 at codes 0, 34 and 63 on the redrawn loop. Bits 1 and 0 have no leg, so Q still rises by up to about 0.3 within each group of four codes (``make codes``).
+
+Switch tap beside a vss lane
+----------------------------
+
+The first drawing of the larger bank put one switch's vss tap 0.105 um from a vss lane at the bus, which KLayout's deck flags as a metal1 spacing error although both shapes are vss. The lane and the tap are now joined on metal1.
