@@ -56,10 +56,16 @@ xsink_a out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9
 xsink_b out nb vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
 
 * compensation
-* Cc = 2.2 pF and Rz = 1.08k are sized in the resonator at ff_hot, where the MIM is smallest and the
+* Cc = 2.2 pF and Rz are sized in the resonator at ff_hot, where the MIM is smallest and the
 * integrator-inverter loop has the least margin. A larger Rz lifts the gain plateau above the zero and
 * pushes the crossover out to the Rz pole, where the margin is lost.
-xrz x1 z vss sky130_fd_pr__res_high_po w=1.41 l=3.5
+* A poly Rz alone is too large at -40 C and 1.98 V, where A3's own loop crosses onto the pair of the
+* second pole and the Rz pole. Two triode devices in parallel lower it there. The nfet is driven by the
+* driver's own Vsg, which is largest at cold, and the lvt pfet conducts once x1 sits high, at 1.98 V with
+* the ff and fs models. Both fade at ss and 1.62 V, so the poly is only long enough to hold Rz near 1.08k at tt.
+xrz x1 z vss sky130_fd_pr__res_high_po w=1.41 l=4.7
+xrz_n x1 en z vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xrz_p x1 enb z vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc out z sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * power-down clamps

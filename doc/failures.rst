@@ -91,3 +91,16 @@ Model Q 10% low with two real op-amp poles
 ------------------------------------------
 
 The first op-amp model of the Verilog-A biquad had A0, GBW, a zero and two real poles above it. Fitted to the op-amp bench from 1 kHz to 1 GHz, the two poles merged at 383 MHz, and the fit still left the model 2 degrees ahead of the transistors at 5 MHz, with the gain 3.5% too high between 1 and 10 MHz. The model's Q then missed the extracted filter by -9.85% at tt (model bench at tt, with that form). The open-loop gain holds two features that the form cannot follow: a pole-zero doublet near 6.5 MHz, where the output reaches the bias node nb through the sinks' Cgd, and a complex pair at 376 MHz formed by the second pole and the Rz pole. The model now has both, the fit ends at 600 MHz, and its misfit fell from 0.043 to 0.003 rms. model_q reads -4.16% at tt. The figure is sensitive because the balance that R_3 holds is set at f0, where a degree of op-amp phase moves the model's Q by a few percent.
+
+A3's own margin at cold and high supply
+---------------------------------------
+
+At code 0, A3's own loop kept 48.2 degrees at ff_high_cold, 48.0 at fs_high_cold and 53.5 at ff_cold, against 55, with its crossing at 229 to 279 MHz, on the pair of the second pole and the Rz pole. Rz sets both sides of the trade. At ff_hot and code 31 the integrator-inverter loop needs the lead of the zero, and Rz is at its smallest there (0.95 kOhm, res low). These attempts were made on the extracted loop, each read at code 0 at ff_cold, ff_high_cold and fs_high_cold for pm_a3 and at code 31 at ff_hot for pm_loop:
+
+1. A triode lvt pfet in place of the poly, biased from a replica of the driver (two 1 um diodes at the driver's density, from the driver's source, on one 10 uA sink copy). Its gate needs vdd - 2 Vsg6, and on the schematic loop it fell to 13 mV at ss_cold and 57 mV at ss_hot, where Rz reached 737 kOhm and 5.0 kOhm. Even with headroom, Rz times gm6 read 10.3 at ff_cold and 7.7 at ff_hot, because the narrow replica settles 25 to 40 mV above x1. A pfet at the level of x1 cannot be turned on at 1.62 V and -40 C, and 1/gm6 itself moves only from 134 Ohm at ff_cold to 159 Ohm at ff_hot. Such a device beside the poly would need the poly 1.37 times longer to hold ff_hot, which the ss corners, where the device is off, would then see whole. It was not simulated in the stb bench.
+2. A shorter poly, 2.8 um long (0.92 kOhm at tt), gave 79.9, 74.2 and 73.7 degrees but pm_loop fell from 51.7 to 44.2 degrees. At 2.1 um pm_loop fell to 35.8.
+3. The 2.8 um poly with Cc of 36 um x 36 um, which holds the zero, gave 91.0, 77.3 and 77.7 degrees with pm_loop at 51.75. GBW fell by about 16%, and f0 at code 12 fell by 1.2% (4.968 to 4.909 MHz at tt, 3.921 to 3.874 MHz at ss_cold), which would take f0 after trim at ss_cold (4.897 MHz at code 0) below 4.85 MHz.
+4. An output sink 20% stronger (two 720 um devices on a 14-column grid) lowered pm_a3 to 52.1, 45.9 and 45.6 degrees, with pm_loop at 54.5. The gain plateau above the zero grows with gm6, so the crossing rose.
+5. The poly in parallel with an nfet (gate on en) and an lvt pfet (gate on enb). At 4.8 um of poly with devices of 1.1 um and 1.8 um, pm_a3 was 57.6, 59.4 and 53.4 degrees with pm_loop at 52.2. With 5.1 um, 1.1 um and 2.55 um it was 61.4, 68.4 and 63.9 with pm_loop at 51.0, but pm_a3 at tt fell from 62.5 to 55.4, because the pfet is nearly off at 1.8 V and the longer poly raises Rz there. With 5.4 um, 1.4 um and 2.7 um pm_a3 at tt was 56.2. With 4.65 um, 1.15 um and 1.9 um pm_a3 was 62.5, 64.9 and 58.3, with 60.6 at tt and pm_loop at 50.7.
+
+The poly is now 4.7 um long, beside an nfet of 1.15 um and an lvt pfet of 2 um, both 0.5 um long.

@@ -348,6 +348,8 @@ OPAMP = {
     "xdrive": ("pfet_01v8_lvt", 120, 0.5, 12, "out", "x1", "source", "vdd"),
     "xsink_a": ("nfet_01v8_lvt", 600, 2, 60, "out", "nb", "vss", "vss"),
     "xsink_b": ("nfet_01v8_lvt", 600, 2, 60, "out", "nb", "vss", "vss"),
+    "xrz_n": ("nfet_01v8_lvt", 1.15, 0.5, 1, "x1", "en", "z", "vss"),
+    "xrz_p": ("pfet_01v8_lvt", 2, 0.5, 1, "x1", "enb", "z", "vdd"),
     "xoff_nb": ("nfet_01v8", 1, 0.15, 1, "nb", "enb", "vss", "vss"),
     "xoff_vc": ("nfet_01v8", 1, 0.15, 1, "vc", "enb", "vss", "vss"),
     "xoff_vcp": ("pfet_01v8", 1, 0.15, 1, "vcp", "en", "vdd", "vdd"),
@@ -365,7 +367,7 @@ OPAMP_CC = (33, 33)
 OPAMP_PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "en", "enb"]
 # Put the columns of the high-impedance nets nearest the devices to keep their wires short
 OPAMP_NETS = ["vss", "vdd", "ib", "en", "enb", "top", "source", "vcp", "vc", "nb", "p1", "p2",
-              "d1", "tail", "out", "x1", "c1", "c2", "inp", "inn"]
+              "d1", "tail", "out", "z", "x1", "c1", "c2", "inp", "inn"]
 
 
 def fingers(name, count=None):
@@ -409,9 +411,9 @@ def opamp_rows():
     rows += [
         [[None] + interleave("xin_n", "xin_p", "abbaabbaab") + [None]],
         [[None] + fingers("xcasc_n") + [None], [None] + fingers("xcasc_p") + [None]],
-        [fingers("xen_ib")], [fingers("xoff_nb")], [fingers("xoff_vc")], [fingers("xdec")],
+        [fingers("xen_ib")], [fingers("xoff_nb")], [fingers("xoff_vc")], [fingers("xdec")], [fingers("xrz_n")],
         [fingers("xrep")], [fingers("xen_div")], [fingers("xoff_vcp")], [fingers("xoff_d1")],
-        [fingers("xoff_x1")],
+        [fingers("xoff_x1")], [fingers("xrz_p")],
         [fingers("xen_out"), fingers("xdrive")],
         [[None] + fingers("xpcasc_n") + [None], [None] + fingers("xpcasc_p") + [None]],
         [[None] + interleave("xload_n", "xload_p", "abbaab") + [None]],
@@ -502,6 +504,10 @@ def opamp(layout, name="novif_opamp"):
     low, high = resistor(canvas, x_r, y_c + 2.0 - 4.16 - length, width, length)
     canvas.stack("met1", "met3", high[0], high[1] + 0.5, high[2], high[3] - 0.5)
     canvas.box("met3", high[0], high[1] + 0.5, bottom_plate[0] + 0.5, high[3] - 0.5)
+    # Bring z to its column, where the triode devices beside Rz join it
+    cx = (high[0] + high[2]) / 2
+    pad = canvas.stack("met3", "met4", cx - 0.3, high[1] + 0.7, cx + 0.3, high[1] + 1.3)
+    channel.join("z", "met4", pad)
     cx = (low[0] + low[2]) / 2
     pad = canvas.stack("met1", "met4", cx - 0.3, low[1] + 0.5, cx + 0.3, low[1] + 1.1)
     channel.join(net_a, "met4", pad)
