@@ -74,11 +74,15 @@ signoff-novif: deps gds model-osdi
 	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
 
 # drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
-gds:
+GDS := build/gds/novif_loop.gds
+
+gds: $(GDS)
+
+$(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
 	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
 
 # the layout picture of the README and the datasheet
-picture: gds
+picture: $(GDS)
 	cp build/gds/novif_loop.png doc/novif_loop.png
 
 # extracted loop at build/extracted/novif_loop.spice, the netlist that every bench simulates

@@ -240,3 +240,75 @@ The model departs from the plan in three ways: its op-amp carries a zero, a pole
      - The bench prints the pair's frequency and Q (qp2) beside the two multiples, and the README defines GBW once as A0 times the first pole.
 
 Checked and found sound by the reviewer: the fit misses the phase at 5 MHz by 0.08 to 0.12 degrees, and A(s) behind rout holds in A1's heavier load; the model follows the R_3 leg steps (codes 11 and 15 give -4.44% and -3.94%); other supplies at ff_hot and ss_cold stay within 1% of the locked ones; the trim switches on s1 and s2 are neither counted twice nor missed; the leg switches on s3 are immaterial; the model's trim codes are those of the transistor trim bench, with f0 within 0.17%.
+
+Review of the signed-off design, and of the plan beyond the specification
+-------------------------------------------------------------------------
+
+After the specification was signed off at three corners, the design was read as a design review would, and the revised plan was read again with linear models of the loop. The findings below are those that the range bit, the two new locked corners and the repair of A3's margin now cover. Figures are from ``signoff run`` at five corners on the extracted loop unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - R1
+     - The trim range fell short of the passives' spread at two legal operating points: after trim f0 was -7.95% at ss, 1.62 V, 85 C with res and cap high, and +5.63% at ff, 1.98 V, -40 C with res and cap low.
+     - serious
+     - ss_hot and ff_cold are locked corners. Each bank has 38 fixed units, trim4 to trim0 of 16 to 1 units, and the range bit trim5 of 16 units, which gives 38 to 85 units. The trim search counts units from 0 to 47, sets the range bit from 16 units on, compares the result with the next count up and, where both ranges reach the count, with its twin in the low range.
+     - f0_trimmed, q_corners and tone_corners at five corners in ``signoff run``. ss_hot trims to code 2 and ff_cold to code 57 (41 of 47 units), so both ends keep at least two steps. trim_span, trim_step and switch_loss on the bank bench over all 64 codes. ``tests/test_measure.py`` searches tables in both ranges, at both ends, and with the best code in the overlap, for a range bit heavier and lighter than bit 4.
+   * - R2
+     - At a fixed code f0 moves about +3% at -40 C and -3% at 85 C from 27 C, so a code found once cannot hold f0 within 3% over temperature.
+     - serious
+     - The code is found at the operating condition. The README and the datasheet state the drift in trim steps.
+     - ``make drift`` (``doc/records/drift.rst``), read into the datasheet.
+   * - R3
+     - A3's own loop kept 48.2 degrees at ff_high_cold, 48.0 at fs_high_cold and 53.5 at ff_cold, against 55, with the poly Rz fixed while gm6 rises at cold.
+     - serious
+     - Rz is a shorter poly in parallel with an nfet on en and an lvt pfet on enb, which conduct most at cold and high supply and fade at ss and 1.62 V. A replica-biased pfet, a shorter poly, a larger Cc and a stronger output sink were tried first (failure record). R_3 was then set again for the range bit, which also lowers A3's feedback factor.
+     - pm_a3 at code 0 at five corners in ``signoff run``; stb at ff_high_cold and fs_high_cold in ``make crossings``. pm_loop at code 63 at ff_hot is read by the same bench.
+   * - U1
+     - On a fresh clone ``make typ`` stopped on the missing GDS and then on the missing compiled model, and CI never saw it.
+     - serious
+     - Every target that simulates depends on the GDS and the compiled model, and the GDS is a file target of the layout script and the cells. ``.ci/run`` runs ``make typ`` on the clean checkout first, and stops if build/ already exists.
+     - ``.ci/run``.
+   * - U2
+     - ``make typ`` ran the 30 mismatch samples of the ac bench.
+     - minor
+     - It runs ac and tone at tt with no samples.
+     - ``.ci/run`` prints the time that ``make typ`` took.
+   * - U3
+     - The README named an extracted netlist that no target wrote.
+     - minor
+     - ``make extract`` writes ``build/extracted/novif_loop.spice``.
+     - README.
+   * - U4
+     - Builds rewrote committed files in doc/.
+     - minor
+     - ``make gds`` writes its picture under build/gds, and only ``make picture``, the records, ``make plots`` and ``make datasheet`` write to doc/.
+     - ``.ci/run`` fails when ``git status`` shows a change after ``make typ`` and ``make test``.
+   * - U8
+     - The stability bench set every bit to vdd times code / 31, and three files wrote the code three ways.
+     - minor
+     - ``benches/code.inc`` derives every bit from the code, and every deck and the fixture take the bits and their inverses from it. The stability bench steps the code with alterparam.
+     - Every bench at the typical code in ``signoff run``; ``make codes`` at every code.
+   * - Q1
+     - A binary sixth bit of 32 units would load A1 and A2 with 26 more units at the top code and cost the integrator-inverter loop about 6.8 degrees at ff_hot.
+     - serious
+     - trim5 is a range bit of 16 units.
+     - pm_loop at code 63 at five corners in ``signoff run``.
+   * - Q2
+     - Lowering Rz and raising Cc would cost the integrator-inverter loop a further 2.3 degrees, and the smaller fixed part costs A3 about 3 degrees at cold.
+     - serious
+     - Cc is kept, and the repair of R3 was judged on pm_a3 at code 0 and pm_loop at the top code together.
+     - pm_a3 and pm_loop in ``signoff run``; stb at the crossings.
+   * - Q4
+     - Margins read above 50 MHz would miss the integrator-inverter loop's crossing at ss_hot.
+     - serious
+     - Margins are read above 20 MHz, twice the highest f0 of any code at a locked corner (about 9.8 MHz at ff_cold, code 0), and the bench prints each crossing's frequency and count.
+     - stb at five corners in ``signoff run``.
+
+The other findings of these readings belong to the work that draws every block and the whole IP, and to the views that a user integrates, and are open: L1 (supply rails), L2 (antennas), L3 (fill), L4 (vcm as a quiet net), L5 (guard rings), L6 (matched resistor pairs about the array's centre), L7 (one short layout script per block), U5 (plain ngspice decks), U6 (the model with the IP's pins), U7 (datasheet in min, typ and max), U9 (the buffer in its own file and a check of the generated bank), Q3 (every row on the extraction of the whole IP) and Q5 (the tuning mode's attenuator).
