@@ -216,7 +216,7 @@ def successive_approximation(centre, target):
     the bits of the unit count from the most significant one, keeping each bit that leaves the frequency at or
     above the target, then compares the result with the next count up, because the search alone can end a
     whole step from the best code. A count that both ranges reach is also compared with its twin in the low
-    range, since the two differ by the mismatch of bit 4 against the range bit.
+    range, since the two differ by the mismatch of bit 4 against the range bit, so up to four codes are compared.
     """
     found = {}
 
@@ -230,12 +230,7 @@ def successive_approximation(centre, target):
         trial = count | 1 << bit
         if trial < TRIM_UNITS and measure(trim_code(trial)) >= target:
             count = trial
-    candidates = [trim_code(count)]
-    if count + 1 < TRIM_UNITS:
-        candidates.append(trim_code(count + 1))
-    nearest = min(candidates, key=lambda code: abs(measure(code) - target))
-    if nearest >= 32 and trim_units(nearest) < 32:
-        twin = trim_units(nearest)
-        if abs(measure(twin) - target) < abs(found[nearest] - target):
-            nearest = twin
+    candidates = [trim_code(step) for step in (count, count + 1) if step < TRIM_UNITS]
+    candidates += [trim_units(code) for code in candidates if code >= 32 and trim_units(code) < 32]
+    nearest = min(candidates, key=lambda code: (abs(measure(code) - target), code))
     return nearest, found

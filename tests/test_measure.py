@@ -320,6 +320,15 @@ def test_search_best_code_in_the_overlap(range_weight, expected):
     assert 20 in calls and 36 in calls
 
 
+def test_search_compares_the_twins_of_both_counts():
+    # a light range bit and a heavy bit 4: the twin of the next count up is the nearest code
+    def capacitance(code):
+        return 38 + 15.8 * (code >> 5) + 16.3 * (code >> 4 & 1) + (code & 15)
+    table = [5.5e6 * math.sqrt(56 / capacitance(code)) for code in range(64)]
+    code, _ = table_search(table, table[21])
+    assert code == min(range(64), key=lambda k: abs(table[k] - table[21])) == 21
+
+
 def test_search_compares_the_twin_only_in_the_overlap():
     table = trim_table(range_weight=15.6)
     _, calls = table_search(table, table[56])

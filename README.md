@@ -17,12 +17,12 @@ NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF
  novif_bias: beta multiplier, 10 uA --> ib1, ib2, ib3 (40 uA each, op-amps), ib4 (10 uA, follower)
  novif_vref: divider, RC filter, follower, 20 pF --> vcm
  en --> enable buffer --> every power-down switch
- trim4..trim0 --> buffers --> C1, C2 and the two load dummies
+ trim5..trim0 --> buffers --> C1, C2 and the two load dummies
 ```
 
-A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units (44 fixed units and a 5-bit binary trim) with their switches on the summing-node side. The plate of a bit that is switched off is tied to the top of its own bank by a small device on the inverted bit, so no plate floats. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3.
+A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with their switches on the summing-node side: 38 fixed units, trim4 to trim0 of 16 to 1 units, and trim5, a range bit of 16 units, so each bank spans 38 to 85 units in steps of one unit. The plate of a bit that is switched off is tied to the top of its own bank by a small device on the inverted bit, so no plate floats. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3.
 
-R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so three legs switched by bits 4, 3 and 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. NOVIF has no digital logic, because enable and trim are buffered by transistor-level inverters in the schematic, so there is no RTL, no logic flow and no logic bench.
+R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so four legs switched by bits 5 to 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. NOVIF has no digital logic, because enable and trim are buffered by transistor-level inverters in the schematic, so there is no RTL, no logic flow and no logic bench.
 
 ## Results
 
@@ -174,18 +174,20 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 
 | Target | What it runs |
 |---|---|
-| `make typ` | the ac and tone benches at tt |
-| `make corners` | ac, tone and the trim search at tt, ss_cold and ff_hot |
-| `make mc CORNER=ss` | the trim search over 30 fixed-seed mismatch samples at one corner (tt, ss or ff), recorded |
-| `make codes`, `make tone800`, `make ramp`, `make startup`, `make codestep` | the records of the table above |
-| `make crossings` | the shortest bench of each block at the five crossing corners, recorded in `doc/crossings.rst` |
-| `make trim CORNER=ss` | the trim search at one corner (tt, ss or ff), printing the f0 error before and after |
-| `make opamp` | the op-amp in A3's load at the three corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
+| `make typ` | the ac and tone benches at tt without mismatch, printing f0, Q, peak gain, tone gain and THD |
+| `make corners` | ac, tone and the trim search at the five locked corners |
+| `make trim CORNER=ss_hot` | the trim search at one corner (tt, ss_cold or ss, ff_hot or ff, ss_hot, ff_cold), printing the code and the f0 error before and after |
+| `make mc CORNER=ff_cold` | the trim search over 30 fixed-seed mismatch samples at one corner, recorded |
+| `make codes`, `make drift`, `make tone800`, `make ramp`, `make startup`, `make codestep` | the records of the table above |
+| `make crossings` | the shortest bench of each block at the four crossing corners, recorded in `doc/crossings.rst` |
+| `make opamp` | the op-amp in A3's load at the five corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
 | `make plots` | the three plots of the results in `doc/` |
-| `make model` | the model bench at the three corners: op-amp fit, summing-node capacitance, model Q against the extracted loop |
+| `make model` | the model bench at the five corners: op-amp fit, summing-node capacitance, model Q against the extracted loop |
 | `make record` | the long record of pole Q against GBW for both loops, `doc/record.csv` and `doc/q_against_gbw.png` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which runs first if there is none |
-| `make gds` | the drawn loop and op-amp under `build/gds`, and `doc/novif_loop.png` |
+| `make gds` | the drawn loop and op-amp, and their picture, under `build/gds`, rebuilt when the layout script or a cell changes |
+| `make picture` | the picture of the drawn loop in `doc/` |
+| `make extract` | the extracted loop at `build/extracted/novif_loop.spice`, the netlist that every bench simulates |
 | `make core` | `make gds`, then `signoff run signoff/novif_loop.toml` |
 | `make test` | the measurement tests, then `signoff run` on each configuration |
 
@@ -197,7 +199,8 @@ The results of each target are in `build/`, one folder per target, with each run
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | active high, CMOS levels; low powers everything down |
-| trim4 to trim0 | input | capacitor trim code, trim4 the MSB; each step adds 1.68% of the mid-scale capacitance, so a higher code lowers f0 |
+| trim5 | input | range bit: adds 16 units to every bank, as much as trim4, so the code is not binary as a whole |
+| trim4 to trim0 | input | capacitor trim bits of 16, 8, 4, 2 and 1 units; each unit adds 1.63% of the mid-scale capacitance, so more units lower f0 |
 | in | input | signal input, driven from 1 kOhm nominal |
 | out | output | bandpass output, at vcm, for a load of 10 kOhm and 0.5 pF |
 | lp | output | lowpass output of A2 |
