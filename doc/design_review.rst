@@ -312,3 +312,35 @@ After the specification was signed off at three corners, the design was read as 
      - stb at five corners in ``signoff run``.
 
 The other findings of these readings belong to the work that draws every block and the whole IP, and to the views that a user integrates, and are open: L1 (supply rails), L2 (antennas), L3 (fill), L4 (vcm as a quiet net), L5 (guard rings), L6 (matched resistor pairs about the array's centre), L7 (one short layout script per block), U5 (plain ngspice decks), U6 (the model with the IP's pins), U7 (datasheet in min, typ and max), U9 (the buffer in its own file and a check of the generated bank), Q3 (every row on the extraction of the whole IP) and Q5 (the tuning mode's attenuator).
+
+Review of the range bit and the Rz network
+------------------------------------------
+
+The range bit with its trim search, and the Rz network that mends A3's margin, were given with the specification and the plan to one reviewer who had no part in them, with the task of breaking them with concrete failing cases. The reviewer ran the stb, ac and tone benches on the extracted loop in a copy of the project, at corners added in a scratch configuration, and the trim search on a model bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - T1
+     - A3's own loop keeps 53.01 degrees at code 0 at fs, 1.62 V, -40 C with res and cap high (crossing at 198.4 MHz), and 55.53 at 1.8 V. The triode devices fade at low supply, and the poly is longer than before (4.7 um against 3.5 um), so Rz there is about 34% higher than the old poly's. No locked corner or crossing of the plan holds fs at 1.62 V.
+     - serious
+     - Open. A gate drive that does not depend on vdd - Vsg6, or a shorter poly with less triode conductance, judged at code 0 and cold at 1.62, 1.8 and 1.98 V with the fs and ff models, and fs at 1.62 V and -40 C as a crossing.
+     - ``signoff/pending`` (crossing-pm_a3-low-supply), with the reviewer's run.
+   * - T2
+     - Under mismatch pm_a3 falls below 55 even at tt: sample 4 of the stb bench gives 53.15 degrees (four samples span 53.15 to 65.87, nominal 62.66), and 44.70 at fs, 1.8 V, -40 C. The margin rows have no samples, so sign-off cannot see it. The cause was not isolated. In that sample A3's crossing rises to 224 MHz and pm_a1 falls too, which points to a shift of current or GBW more than to Rz alone.
+     - serious
+     - Open. The devices that move pm_a3 in that sample must be found, and the margin sized for mismatch.
+     - ``signoff/pending`` (pm_a3-mismatch).
+   * - T3
+     - The trim search compared only the twin of its final code. On a model bank with the range bit 0.2 units light and bit 4 0.3 units heavy it returned code 38 (+0.42%) where code 21 gives +0.0004%.
+     - minor
+     - The search now compares the twins of both the count and the next count up.
+     - ``test_search_compares_the_twins_of_both_counts`` in ``tests/test_measure.py``, which fails on the earlier search.
+
+Checked and found sound by the reviewer (stb on the extracted loop at code 0 and 63): ff at 1.62 V and -40 C with res and cap high gives 61.75 degrees for A3 and 63.74 for the integrator-inverter loop; fs at 1.98 V and -40 C 60.86 and 60.66; sf at 1.98 V and -40 C 74.13 and 62.21; sf at 1.98 V and 85 C with res and cap low 69.45 and 52.59; the tone at tt keeps THD at 0.344%; 30 mismatch samples of the ac bench at fs, 1.62 V, -40 C give Q from 12.25 to 13.60. The reviewer did not run trim or wake at those corners, the 800 mVpp record, the power-down current, or the old Rz at the same corners and seeds.

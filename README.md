@@ -26,33 +26,39 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` in `make test`, the run that CI repeats, at the commit that this README describes. Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice`, from the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 12. Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit e1941b0, the run that `make test` and CI repeat, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice` from `make extract`, the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| f0 after trim (MHz) | 4.85 to 5.15 | 4.968 (code 12) | 4.897 (code 0) | 5.022 (code 30) |
-| f0 error before / after trim (%) | | -0.63 / -0.63 | -21.6 / -2.06 | +29.9 / +0.44 |
-| Q after trim | 11.5 to 17 | 14.16 | 13.41 | 15.00 |
-| Q at typical | 13 to 15 | 14.16 | | |
-| Q over 30 mismatch samples | 11.5 to 17 | 13.33 to 14.89 | | |
-| Gain of the 5 MHz tone (dB) | 21.9 to 23.9 | 22.73 | | |
-| Gain after trim and wake-up (dB) | 19.5 to 25 | 22.70 | 21.24 | 23.26 |
-| Wake-up to within 1 dB, worst of four tone phases (us) | at most 10 | 3.0 | 2.8 | 3.2 |
-| Bias current after a 0 V ramp (uA) | at least 4 | 9.99 | 7.31 | 13.46 |
-| Phase margin, A1 (deg) | at least 55 | 86.4 | 92.7 | 80.6 |
-| Phase margin, A3 own loop (deg) | at least 55 | 62.5 | 68.1 | 68.1 |
-| Phase margin, integrator-inverter loop (deg) | at least 45 | 60.1 | 65.1 | 51.7 |
-| Phase margin, follower (deg) | at least 55 | 88.2 | 88.4 | 88.0 |
-| Supply current (mA) | at most 7 | 4.55 | | |
-| Power-down current (uA) | at most 2 | | | 1.00 |
-| Input-referred noise at 5 MHz (nV/rtHz) | at most 40 | 38.4 | | |
-| THD at 400 mVpp (%, stretch) | below 1 | 0.34 | | |
-| Trim span (%), schematic bank | at least 25 | 26.05 | 26.05 | 26.05 |
-| Largest trim step (%), schematic bank | at most 1.7 | 1.681 | 1.681 | 1.680 |
-| Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | |
-| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -6.04 (code 12) | -6.68 (code 0) | -5.80 (code 30) |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Trim code (units above the fixed part) | | 33 (17) | 5 (5) | 52 (36) | 2 (2) | 57 (41) |
+| f0 before trim, at code 34 (MHz) | | 4.947 | 3.909 | 6.466 | 3.674 | 6.892 |
+| f0 after trim (MHz) | 4.85 to 5.15 | 5.031 | 4.972 | 4.999 | 4.993 | 5.010 |
+| f0 error before / after trim (%) | | -1.05 / +0.61 | -21.8 / -0.56 | +29.3 / -0.01 | -26.5 / -0.14 | +37.8 / +0.20 |
+| Q after trim | 11.5 to 17 | 13.92 | 13.50 | 14.78 | 13.58 | 14.70 |
+| Q at typical | 13 to 15 | 14.01 | | | | |
+| Q over 30 mismatch samples | 11.5 to 17 | 13.29 to 14.60 | | | | |
+| Gain of the 5 MHz tone (dB) | 21.9 to 23.9 | 22.44 | | | | |
+| Gain after trim and wake-up (dB) | 19.5 to 25 | 22.61 | 22.47 | 23.19 | 22.75 | 23.10 |
+| Wake-up to within 1 dB, worst of four tone phases (us) | at most 10 | 2.8 | 3.0 | 3.2 | 3.2 | 2.8 |
+| Bias current after a 0 V ramp (uA) | at least 4 | 9.99 | 7.31 | 13.46 | 9.26 | 10.87 |
+| Phase margin, A1 (deg) | at least 55 | 85.7 | 91.8 | 79.6 | 88.2 | 83.6 |
+| Phase margin, A3 own loop, code 0 (deg) | at least 55 | 62.7 | 71.2 | 72.5 | 62.3 | 66.4 |
+| Phase margin, integrator-inverter loop, code 63 (deg) | at least 45 | 58.0 | 62.2 | 48.6 | 61.1 | 54.2 |
+| Phase margin, follower (deg) | at least 55 | 88.2 | 88.4 | 88.0 | 88.6 | 87.8 |
+| Supply current (mA) | at most 7 | 4.55 | | | | |
+| Power-down current (uA) | at most 2 | | | 1.15 | | |
+| Input-referred noise at 5 MHz (nV/rtHz) | at most 40 | 39.06 | | | | |
+| THD at 400 mVpp (%, stretch) | below 1 | 0.34 | | | | |
+| Trim span (%), schematic bank | at least 25 | 38.21 | 38.21 | 38.21 | 38.21 | 38.21 |
+| Largest trim step (%), schematic bank | at most 1.7 | 1.626 | 1.626 | 1.626 | 1.626 | 1.626 |
+| Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | | | |
+| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -6.61 | -6.59 | -5.85 | -7.29 | -5.34 |
 
-The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground, because the bank is drawn only as part of the loop. Each margin is the smaller of the two ends of the trim range (codes 0 and 31), read at the last falling 0 dB crossing above 20 MHz. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63), read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0`). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+### Drift over temperature
+
+At a fixed code f0 follows the resistors' temperature coefficient, so you must find the code at the operating temperature. At the typical code at tt (`make drift` at commit 173fae7, extracted loop), f0 is 5.096, 4.947 and 4.787 MHz at -40, 27 and 85 C and 1.8 V, which is +3.00% and -3.25% from 27 C, or +1.8 and -2.0 trim steps of STEP% (the step from code 34 to code 35 in `make codes`). That is about one step for every 30 to 37 K. Over the supply at 27 C, f0 moves by -0.36% at 1.62 V and +0.29% at 1.98 V, less than a quarter of a step. The datasheet gives the same table.
 
 ### Records outside CI
 
@@ -60,29 +66,32 @@ Longer runs are make targets. Each writes a record under `doc/records/` (or `doc
 
 | Target | Record | What it shows |
 |---|---|---|
-| `make mc CORNER=tt` | `doc/records/mc_tt.rst` | 30 samples after trim at tt: f0 4.963 to 5.038 MHz, Q 13.33 to 15.00 |
-| `make mc CORNER=ss` | `doc/records/mc_ss_cold.rst` | 30 samples after trim at ss_cold, every one at code 0: f0 4.858 to 4.953 MHz, Q 12.50 to 14.36 |
-| `make mc CORNER=ff` | `doc/records/mc_ff_hot.rst` | 30 samples after trim at ff_hot, codes 30 and 31: f0 4.969 to 5.032 MHz, Q 14.25 to 15.70 |
-| `make codes` | `doc/records/codes.rst` | Q 14.12, 14.16 and 14.22 at codes 0, 12 and 31 at tt, within 0.4% of code 12 |
-| `make tone800` | `doc/records/tone800.rst` | a 5 MHz tone at 783 mVpp output: THD 0.64%, every trim plate between -0.06 mV and 1.24 V, so no junction is forward-biased |
-| `make ramp` | `doc/records/ramp.rst` | supply ramps of 1 us and 100 us with en high at three corners: vcm within 1.9 mV and out within 2.6 mV of half the supply |
-| `make startup` | `doc/records/startup.rst` | bias current after a 0 V ramp over 30 samples at ss_cold: 6.03 to 7.72 uA (at least 4) |
-| `make codestep` | `doc/records/codestep.rst` | bit 4 turned on at code 12 with the input at rest: out moves by at most 63.9 mV, and by at most 0.75 mV from 5 us after the change |
-| `make crossings` | `doc/crossings.rst` | the five crossing corners; the misses are listed below |
+| `make mc CORNER=ss_hot` | `doc/records/mc_ss_hot.rst` | MC_SS_HOT |
+| `make mc CORNER=ff_cold` | `doc/records/mc_ff_cold.rst` | MC_FF_COLD |
+| `make codes` | `doc/records/codes.rst` | CODES |
+| `make drift` | `doc/records/drift.rst` | f0 at the typical code at tt over -40, 27 and 85 C and over 1.62, 1.8 and 1.98 V (below) |
+| `make codestep` | `doc/records/codestep.rst` | CODESTEP |
+| `make crossings` | `doc/crossings.rst` | the four crossing corners: every bench meets its row (below) |
+| `make mc CORNER=tt`, `ss_cold`, `ff_hot` | `doc/records/mc_tt.rst`, `mc_ss_cold.rst`, `mc_ff_hot.rst` | 30 samples after trim, made before the range bit and the Rz network (at tt f0 4.963 to 5.038 MHz and Q 13.33 to 15.00) |
+| `make tone800` | `doc/records/tone800.rst` | a 5 MHz tone at 783 mVpp output, made before the range bit: THD 0.64%, every trim plate between -0.06 mV and 1.24 V, so no junction is forward-biased |
+| `make ramp` | `doc/records/ramp.rst` | supply ramps of 1 us and 100 us with en high at three corners, made before the range bit: vcm within 1.9 mV and out within 2.6 mV of half the supply |
+| `make startup` | `doc/records/startup.rst` | bias current after a 0 V ramp over 30 samples at ss_cold: 6.03 to 7.72 uA (at least 4); the bias block has not changed since |
 
-Every sample of the three mismatch runs trims inside 4.85 to 5.15 MHz with Q inside 11.5 to 17. The code step is larger than the plan's 44 mV estimate for the tie alone, because bit 4's switch (140.8 um) and its R_3 leg also inject charge.
+The records made before the range bit and the Rz network name their own commits and were not rerun for this design, because their runs take longer than the rest together. They hold the design as it was, 44 fixed units and a 5-bit trim.
 
-At the crossings, trim reaches 5 MHz within 2.6% at ff_hot_low, ss_low_hot and ff_high_cold. At ss_hot and ff_cold it stops at -7.95% and +5.63%, as the plan expects, because the passives and the temperature push f0 the same way, and the tone after wake-up then reads 14.7 and 17.6 dB. A3's own loop keeps only 48.2 degrees at ff_high_cold and 53.5 at ff_cold, against 55, where the unity-gain frequency is highest (266 and 291 MHz). Both misses are listed in `signoff/pending`.
+At the crossings (`make crossings`, at commit 173fae7), trim reaches 5 MHz within 1.1% at all four: codes 52, 53, 4 and 5 at ff_hot_low, ss_low_hot, ff_high_cold and fs_high_cold, with Q 14.73, 14.59, 13.62 and 13.88, and the tone after wake-up reads 22.3 to 23.0 dB within 3.2 us. A3's own loop keeps 77.1, 72.2, 67.5 and 60.9 degrees there at code 0, and the integrator-inverter loop 49.0, 51.6, 61.2 and 60.7 degrees at code 63. The reference starts at 7.9 uA or more. A review of the Rz network found A3's own loop at 53.0 degrees at fs, 1.62 V, -40 C, a corner outside the plan's table, and at 53.2 degrees at tt in one of four mismatch samples of the stb bench. Both are listed in `signoff/pending`.
 
-The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, gives these figures on its schematic in `make opamp`:
+The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, gives these figures on its schematic in `make opamp` (at commit 173fae7):
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| A0 (dB) | 71.1 | 71.2 | 69.5 |
-| Unity-gain frequency, the 0 dB crossing (MHz) | 214 | 194 | 212 |
-| Margin as a follower (deg) | 68.9 | 79.1 | 65.7 |
-| Lag beyond 90 degrees at 5 MHz (deg) | -0.10 | -1.00 | 0.44 |
-| Supply current (mA) | 1.46 | 1.06 | 1.97 |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| A0 (dB) | 71.1 | 71.2 | 69.5 | 69.5 | 72.6 |
+| Unity-gain frequency, the 0 dB crossing (MHz) | 213 | 188 | 203 | 173 | 262 |
+| Margin as a follower (deg) | 68.8 | 80.7 | 67.4 | 73.5 | 66.8 |
+| Lag beyond 90 degrees at 5 MHz (deg) | -0.09 | -0.91 | 0.56 | -1.03 | 0.59 |
+| Supply current (mA) | 1.46 | 1.06 | 1.97 | 1.34 | 1.61 |
+
+The nulling resistor of each op-amp is a 4.7 um poly resistor in parallel with an nfet on en and an lvt pfet on enb, both in triode. They conduct most at cold and high supply, where the op-amp's 0 dB crossing rises onto the pair of its second pole and the Rz pole, and fade at ss and 1.62 V, so Rz falls where A3's own loop needs it and stays near 1.08 kOhm at tt, where the integrator-inverter loop needs the zero's lead. The attempts that led to it are in the failure record.
 
 The zero, the second pole and the Rz pole come from the model's fit of the same bench (see Model below).
 
@@ -98,22 +107,22 @@ The three plots are drawn by `doc/plot.py` from the trim, wake and stb benches o
 
 ## Drawn loop
 
-`layout/novif_loop.py` draws novif_loop with klayout.db from the kit's layers. `make gds` writes `build/gds/novif_loop.gds` and `build/gds/novif_opamp.gds` and the picture below, and `make core` then runs `signoff run signoff/novif_loop.toml`, which checks the loop against the kit's KLayout deck and Magic's full rules, matches it in netgen, extracts it with Magic (capacitance only) and simulates the ac bench on it.
+`layout/novif_loop.py` draws novif_loop with klayout.db from the kit's layers. `make gds` writes `build/gds/novif_loop.gds`, `build/gds/novif_opamp.gds` and their picture, `make picture` copies the picture below into `doc/`, and `make core` then runs `signoff run signoff/novif_loop.toml`, which checks the loop against the kit's KLayout deck and Magic's full rules, matches it in netgen, extracts it with Magic (capacitance only) and simulates the ac bench on it.
 
 ![The drawn loop](doc/novif_loop.png)
 
-The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units. C1 and C2 take the middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take the rows above and below, and every bit's units lie symmetrically about the middle column. The summing-node straps run in their own gaps between rows, and every bit's plate track has a vss lane on both sides, because capacitance from a summing node or a plate to the bank's top lies across C1 or C2 (see the failure record). The 1.41 um resistors are one interleaved array with a dummy at each end, and the R_3 legs are a 0.35 um array with their switches on the s3 side. Every MIM's metal3 bottom plate is on the low-impedance side (C_a and C_f on lp and x3f, C_3 on vss).
+The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units, each bank in four rows of 23 units (85 units and 7 spares). C1 and C2 take the middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take the rows above and below, and every bit's units lie symmetrically about the middle column. The summing-node straps run in their own gaps between rows, and every bit's plate track has a vss lane on both sides, because capacitance from a summing node or a plate to the bank's top lies across C1 or C2 (see the failure record). The 1.41 um resistors are one interleaved array with a dummy at each end, and the R_3 legs are a 0.35 um array with their switches on the s3 side. Every MIM's metal3 bottom plate is on the low-impedance side (C_a and C_f on lp and x3f, C_3 on vss).
 
 | Figure | Value |
 |---|---|
-| Size | 554 um x 520 um (0.288 mm2) |
+| Size | 608 um x 559 um (0.340 mm2) |
 | DRC (KLayout deck and Magic's full rules) | no errors |
 | LVS (netgen) | match |
-| Extracted wiring capacitance, all nets (novif_loop.wiring_fF of `signoff run signoff/novif_loop.toml`) | 7.78 pF |
-| Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 193, 166, 122 |
-| Q of the extracted loop alone at code 12, tt / ss_cold / ff_hot (ac bench of `signoff run signoff/novif_loop.toml`: ideal 40 uA bias currents, vcm at mid-rail; limit 11.5 to 17) | 13.94 / 12.93 / 15.61 |
+| Extracted wiring capacitance, all nets (novif_loop.wiring_fF of `signoff run signoff/novif_loop.toml`) | 9.15 pF |
+| Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 224, 193, 137 |
+| Q of the extracted loop alone at code 34, tt / ss_cold / ff_hot / ss_hot / ff_cold (ac bench of `signoff run signoff/novif_loop.toml`: ideal 40 uA bias currents, vcm at mid-rail; limit 11.5 to 17) | 13.79 / 12.72 / 15.69 / 12.89 / 14.93 |
 
-Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.16 / 13.20 / 15.13 at code 12 (`signoff sim signoff/novif.toml ac --corner C --samples 0`, one run at each corner); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.01 at tt at code 34 (q_typ in `signoff run`); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
 
 ## Model
 
@@ -130,24 +139,24 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
 4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted loop at that code. Both Q are read from the -3 dB bandwidth.
 
-The figures below are from the model bench in `signoff run signoff/novif.toml` (model on the fit, transistors on the extracted loop).
+The figures below are from the model bench in `signoff run signoff/novif.toml` at commit e1941b0 (model on the fit, transistors on the extracted loop).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Trim code, model and transistors | 12 | 0 | 30 |
-| A0 (dB) | 71.40 | 71.52 | 69.78 |
-| GBW, A0 times the first pole (MHz) | 109.7 | 85.2 | 140.3 |
-| 0 dB crossing (MHz) | 213.5 | 193.5 | 211.8 |
-| Zero (GBW) | 0.68 | 0.69 | 0.65 |
-| Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.43, 0.69 | 4.55, 0.66 | 2.89, 0.57 |
-| Doublet, pole and zero (MHz) | 6.42, 6.88 | 7.42, 7.98 | 7.35, 7.88 |
-| rout at 5 MHz (Ohm) | 195.5 | 195.9 | 189.4 |
-| Input capacitance, inverting and non-inverting input (fF) | 84.0, 122.3 | 90.4, 120.4 | 79.0, 127.0 |
-| cs1, cs2, cs3 at the code (fF) | 625, 645, 153 | 352, 364, 160 | 957, 986, 148 |
-| Q, model and transistors | 13.31, 14.16 | 12.51, 13.41 | 14.13, 15.00 |
-| Model Q error (%, limit -10 to 10) | -6.04 | -6.68 | -5.80 |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Trim code, model and transistors | 33 | 5 | 52 | 2 | 57 |
+| A0 (dB) | 71.41 | 71.52 | 69.79 | 69.86 | 72.84 |
+| GBW, A0 times the first pole (MHz) | 109.6 | 85.2 | 140.2 | 79.8 | 155.5 |
+| 0 dB crossing (MHz) | 212.6 | 187.6 | 202.9 | 172.6 | 261.5 |
+| Zero (GBW) | 0.68 | 0.71 | 0.67 | 0.65 | 0.69 |
+| Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.41, 0.69 | 4.56, 0.65 | 2.92, 0.57 | 3.90, 0.64 | 3.08, 0.70 |
+| Doublet, pole and zero (MHz) | 6.43, 6.89 | 7.31, 7.85 | 7.21, 7.72 | 7.83, 8.55 | 7.24, 7.75 |
+| rout at 5 MHz (Ohm) | 196.6 | 196.4 | 190.6 | 227.3 | 163.5 |
+| Input capacitance, inverting and non-inverting input (fF) | 84.0, 122.3 | 90.4, 120.4 | 79.0, 126.9 | 92.0, 120.2 | 76.8, 131.2 |
+| cs1, cs2, cs3 at the code (fF) | 759, 773, 168 | 594, 597, 174 | 1118, 1146, 163 | 508, 512, 176 | 1224, 1255, 161 |
+| Q, model and transistors | 13.00, 13.92 | 12.61, 13.50 | 13.91, 14.78 | 12.59, 13.58 | 13.91, 14.70 |
+| Model Q error (%, limit -10 to 10) | -6.61 | -6.59 | -5.85 | -7.29 | -5.34 |
 
-The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, so they cannot be told apart and both read 3.43 GBW at tt. The zero is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0.
+The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, so they cannot be told apart and both read 3.41 GBW at tt. The zero is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0.
 
 The model reads about 6% low at every corner. Four parts of the transistor filter that it leaves out were measured in a review of the model, each lowering the transistors' Q against the model's: the wiring from signal nets to the real vcm (1.55%), the op-amp drawn in the loop instead of its schematic (1.75%), the drawn segments of R_3 (about 1%) and the extracted wiring on out and lp (about 0.8%). With cs1, cs2 and cs3 set to zero the model reads Q 10.67 at tt, 25% low (one run of the model deck on the parameters of the tt run). The review is in `doc/design_review.rst`.
 
