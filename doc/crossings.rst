@@ -1,11 +1,11 @@
 NOVIF at the crossings of the specification's ranges
 ====================================================
 
-Each block's shortest bench runs once at the five crossing corners of crossings/novif.toml, outside CI. In ff_hot_low, ss_low_hot and ff_high_cold the passives and the transistors pull apart, and trim can still reach 5 MHz. In ss_hot and ff_cold the passives and the temperature push f0 the same way, which needs a capacitance ratio near 1.98, so the trim search is expected to stop short by about -8% and +6%. Every figure is listed, misses too.
+Each block's shortest bench runs once at the four crossing corners of crossings/novif.toml, outside CI. In ff_hot_low and ss_low_hot the transistors and the passives pull apart at low supply. In ff_high_cold and fs_high_cold the op-amps' unity-gain frequency is highest while the passives hold f0 low, which tests A3's own loop at code 0. ss_hot and ff_cold, the passives' extremes against temperature, are locked corners and run in CI. Every figure is listed, misses too.
 
-Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low,ss_low_hot,ff_high_cold,ss_hot,ff_cold``, run at commit 5f45d7e. The run simulated novif_bias, novif_opamp, novif_trim, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
+Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low,ss_low_hot,ff_high_cold,fs_high_cold``, run at commit e1941b0. The run simulated novif_bias, novif_opamp, novif_trim, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
 
-Every deck of the run was rerun in plain ngspice with its model checks on (104 of 104 decks run in plain ngspice).
+Every deck of the run was rerun in plain ngspice with its model checks on (84 of 84 decks run in plain ngspice).
 
 trim bench
 ----------
@@ -15,46 +15,44 @@ trim bench
 
    * - Corner
      - code
+     - units
      - f0_before_mhz
      - err_before_pct
      - f0_mhz
      - err_pct
      - q
    * - ff_hot_low
-     - 30
-     - 6.45
-     - 29
-     - 4.9921
-     - -0.159
-     - 15.146
+     - 52
+     - 36
+     - 6.4197
+     - 28.393
+     - 4.9696
+     - -0.608
+     - 14.729
    * - ss_low_hot
-     - 31
-     - 6.5362
-     - 30.724
-     - 4.9944
-     - -0.113
-     - 15.189
+     - 53
+     - 37
+     - 6.5096
+     - 30.191
+     - 4.9707
+     - -0.586
+     - 14.588
    * - ff_high_cold
-     - 0
-     - 3.8945
-     - -22.11
-     - 4.8703
-     - -2.593
-     - 13.345
-   * - ss_hot
-     - 0
-     - 3.6871
-     - -26.258
-     - 4.6024
-     - -7.952
-     - 13.688
-   * - ff_cold
-     - 31
-     - 6.9252
-     - 38.504
-     - 5.2815
-     - 5.629
-     - 14.942
+     - 4
+     - 4
+     - 3.8796
+     - -22.408
+     - 5.0538
+     - 1.077
+     - 13.621
+   * - fs_high_cold
+     - 5
+     - 5
+     - 3.9104
+     - -21.792
+     - 4.9807
+     - -0.387
+     - 13.878
 
 wake bench
 ----------
@@ -68,30 +66,25 @@ wake bench
      - t_wake_us
      - gain_db
    * - ff_hot_low
-     - 30
+     - 52
      - 90
      - 3.2
-     - 23.346
+     - 22.97
    * - ss_low_hot
-     - 31
+     - 53
      - 0
-     - 3.2
-     - 23.374
+     - 3
+     - 22.975
    * - ff_high_cold
+     - 4
      - 0
+     - 2.6
+     - 22.306
+   * - fs_high_cold
+     - 5
      - 270
-     - 2.2
-     - 20.613
-   * - ss_hot
-     - 0
-     - 0
-     - 3.6
-     - 14.723
-   * - ff_cold
-     - 31
-     - 0
-     - 2.8
-     - 17.593
+     - 3.2
+     - 22.808
 
 startup bench
 -------------
@@ -115,14 +108,10 @@ startup bench
      - 7.9251e-06
      - 7.9251e-06
      - 7.9251
-   * - ss_hot
-     - 9.2558e-06
-     - 9.2558e-06
-     - 9.2558
-   * - ff_cold
-     - 1.0868e-05
-     - 1.0868e-05
-     - 10.868
+   * - fs_high_cold
+     - 8.2359e-06
+     - 8.2359e-06
+     - 8.2359
 
 stb bench
 ---------
@@ -148,88 +137,71 @@ stb bench
      - crossings_buffer
      - code_buffer
    * - ff_hot_low
-     - 82.86
-     - 97.185
+     - 81.47
+     - 90.759
      - 1
-     - 31
-     - 80.85
-     - 164.13
+     - 63
+     - 77.05
+     - 166.66
      - 2
      - 0
-     - 48.89
-     - 55.612
+     - 49.02
+     - 52.36
      - 1
-     - 31
+     - 63
      - 88.27
      - 0.534
      - 1
      - 0
    * - ss_low_hot
-     - 85.43
-     - 94.72
+     - 84.15
+     - 90.346
      - 1
-     - 31
-     - 81.38
-     - 171.66
+     - 63
+     - 72.24
+     - 182.14
      - 2
      - 0
-     - 50.3
-     - 53.277
+     - 51.61
+     - 50.371
      - 1
-     - 31
+     - 63
      - 88.34
      - 0.511
      - 1
      - 0
    * - ff_high_cold
-     - 77
-     - 169.17
+     - 88.71
+     - 88.048
      - 1
-     - 0
-     - 48.17
-     - 245.14
+     - 63
+     - 67.45
+     - 217.6
      - 2
      - 0
-     - 70.06
-     - 48.891
+     - 61.2
+     - 43.324
      - 1
-     - 31
+     - 63
      - 88.28
      - 0.451
      - 1
      - 0
-   * - ss_hot
-     - 89.99
-     - 76.966
+   * - fs_high_cold
+     - 86.58
+     - 88.74
      - 1
-     - 31
-     - 72.1
-     - 170.54
+     - 63
+     - 60.86
+     - 208.35
      - 2
      - 0
-     - 60.59
-     - 37.197
+     - 60.66
+     - 43.837
      - 1
-     - 31
-     - 88.57
-     - 0.353
-     - 1
-     - 0
-   * - ff_cold
-     - 80.33
-     - 192.06
-     - 1
-     - 0
-     - 53.52
-     - 279.2
-     - 2
-     - 0
-     - 59.78
-     - 71.339
-     - 1
-     - 31
-     - 87.76
-     - 0.691
+     - 63
+     - 88.23
+     - 0.456
      - 1
      - 0
 
@@ -242,51 +214,43 @@ bank bench
    * - Corner
      - span_pct
      - step_pct
+     - twin_pct
      - wrc_mrad
      - cmid_pf
      - c0_pf
-     - c31_pf
-     - c12_pf
+     - c63_pf
    * - ff_hot_low
-     - 26.041
-     - 1.6801
+     - 38.196
+     - 1.6254
+     - 3.7537e-13
      - 0.78185
-     - 2.7065
-     - 2.0017
-     - 3.4113
-     - 2.5474
+     - 2.7976
+     - 1.729
+     - 3.8662
    * - ss_low_hot
-     - 26.046
-     - 1.6805
+     - 38.204
+     - 1.6258
+     - 0
      - 1.7164
-     - 2.7064
-     - 2.0015
-     - 3.4113
-     - 2.5473
+     - 2.7974
+     - 1.7287
+     - 3.8662
    * - ff_high_cold
-     - 26.05
-     - 1.6807
+     - 38.211
+     - 1.626
+     - 3.2116e-14
      - 0.39637
-     - 3.6502
-     - 2.6993
-     - 4.601
-     - 3.4354
-   * - ss_hot
-     - 26.047
-     - 1.6805
-     - 2.2264
-     - 3.6503
-     - 2.6995
-     - 4.601
-     - 3.4356
-   * - ff_cold
-     - 26.05
-     - 1.6807
-     - 0.32796
-     - 2.7063
-     - 2.0013
-     - 3.4113
-     - 2.5471
+     - 3.7729
+     - 2.3312
+     - 5.2145
+   * - fs_high_cold
+     - 38.211
+     - 1.626
+     - 2.1411e-14
+     - 0.64349
+     - 3.7729
+     - 2.3312
+     - 5.2145
 
 opamp bench
 -----------
@@ -306,62 +270,53 @@ opamp bench
    * - ff_hot_low
      - 1.8195
      - 67.778
-     - 1.7104e+08
-     - -1.876
-     - -1.5817
-     - 171.04
-     - 72.512
-     - 0.62703
+     - 1.7931e+08
+     - -1.9079
+     - -1.5798
+     - 179.31
+     - 70.686
+     - 0.51713
    * - ss_low_hot
      - 1.8337
      - 69.225
-     - 1.6678e+08
-     - -1.8245
-     - -1.5833
-     - 166.78
-     - 75.466
-     - 0.71916
+     - 1.8267e+08
+     - -1.8786
+     - -1.5797
+     - 182.67
+     - 72.366
+     - 0.50837
    * - ff_high_cold
      - 1.1824
      - 71.695
-     - 2.6632e+08
-     - -2.1322
-     - -1.55
-     - 266.32
-     - 57.835
-     - -1.1921
-   * - ss_hot
-     - 1.3362
-     - 69.475
-     - 1.5754e+08
-     - -1.7583
-     - -1.5577
-     - 157.54
-     - 79.255
-     - -0.75008
-   * - ff_cold
-     - 1.6086
-     - 72.564
-     - 2.9082e+08
-     - -2.0913
-     - -1.5768
-     - 290.82
-     - 60.18
-     - 0.34204
+     - 2.2042e+08
+     - -1.8608
+     - -1.5613
+     - 220.42
+     - 73.387
+     - -0.54565
+   * - fs_high_cold
+     - 1.2192
+     - 72.017
+     - 2.1978e+08
+     - -1.9356
+     - -1.5613
+     - 219.78
+     - 69.1
+     - -0.54141
 
 Rows
 ----
 
-- row f0_trimmed, missed on the schematic: 4.6024 MHz (at least 4.85, at most 5.15) at ss_hot; 5 values from 4.6024 to 5.2815, 2 outside
-- row q_corners, met on the schematic: 15.189 (at least 11.5, at most 17) at ss_low_hot; 5 values from 13.345 to 15.189
-- row tone_corners, missed on the schematic: 14.723 dB (at least 19.5, at most 25) at ss_hot; 5 values from 14.723 to 23.374, 2 outside
-- row wake_time, met on the schematic: 3.6 us (at most 10) at ss_hot; 5 values from 2.2 to 3.6
-- row startup, met on the schematic: 7.92508 uA (at least 4) at ff_high_cold; 5 values from 7.9251 to 12.791
-- row pm_a1, met on the schematic: 77 deg (at least 55) at ff_high_cold; 5 values from 77 to 89.99
-- row pm_a3, missed on the schematic: 48.17 deg (at least 55) at ff_high_cold; 5 values from 48.17 to 81.38, 2 outside
-- row pm_buffer, met on the schematic: 87.76 deg (at least 55) at ff_cold; 5 values from 87.76 to 88.57
-- row pm_loop, met on the schematic: 48.89 deg (at least 45) at ff_hot_low; 5 values from 48.89 to 70.06
-- row trim_span, met on the schematic: 26.0407 % (at least 25) at ff_hot_low; 5 values from 26.041 to 26.05
-- row trim_step, met on the schematic: 1.68067 % (at most 1.7) at ff_high_cold; 5 values from 1.6801 to 1.6807
-- row switch_loss, met on the schematic: 2.2264 mrad (at most 5) at ss_hot; 5 values from 0.32796 to 2.2264
+- row f0_trimmed, met on the schematic: 5.0538 MHz (at least 4.85, at most 5.15) at ff_high_cold; 4 values from 4.9696 to 5.0538
+- row q_corners, met on the schematic: 13.621 (at least 11.5, at most 17) at ff_high_cold; 4 values from 13.621 to 14.729
+- row tone_corners, met on the schematic: 22.975 dB (at least 19.5, at most 25) at ss_low_hot; 4 values from 22.306 to 22.975
+- row wake_time, met on the schematic: 3.2 us (at most 10) at ff_hot_low; 4 values from 2.6 to 3.2
+- row startup, met on the schematic: 7.92508 uA (at least 4) at ff_high_cold; 4 values from 7.9251 to 12.791
+- row pm_a1, met on the schematic: 81.47 deg (at least 55) at ff_hot_low; 4 values from 81.47 to 88.71
+- row pm_a3, met on the schematic: 60.86 deg (at least 55) at fs_high_cold; 4 values from 60.86 to 77.05
+- row pm_buffer, met on the schematic: 88.23 deg (at least 55) at fs_high_cold; 4 values from 88.23 to 88.34
+- row pm_loop, met on the schematic: 49.02 deg (at least 45) at ff_hot_low; 4 values from 49.02 to 61.2
+- row trim_span, met on the schematic: 38.1957 % (at least 25) at ff_hot_low; 4 values from 38.196 to 38.211
+- row trim_step, met on the schematic: 1.62602 % (at most 1.7) at ff_high_cold; 4 values from 1.6254 to 1.626
+- row switch_loss, met on the schematic: 1.71636 mrad (at most 5) at ss_low_hot; 4 values from 0.39637 to 1.7164
 

@@ -654,7 +654,9 @@ def mismatch(rows, values, labels, records, typical):
     lines += table(["Row", "Samples", "Code", "Netlist", "Least", "Greatest", "Limit"], body) + [""]
     lines += [
         "The records below run the trim search on 30 fixed-seed samples at each corner, outside CI, "
-        "and you can repeat each with its make target.",
+        "and you can repeat each with its make target. Each record names the commit of its run and holds "
+        "the design as it was at that commit, so a record made before the range bit shows codes of the "
+        "5-bit bank on 44 fixed units.",
         "",
     ]
     body = []
@@ -663,7 +665,7 @@ def mismatch(rows, values, labels, records, typical):
         body.append([corner, codes[0] if codes[0] == codes[1] else f"{codes[0]} to {codes[1]}",
                      f"{shown(ranges['f0_mhz'][0], 3)} to {shown(ranges['f0_mhz'][1], 3)}",
                      f"{shown(ranges['q'][0], 2)} to {shown(ranges['q'][1], 2)}", source,
-                     f"`make mc CORNER={corner.split('_')[0]}` (`{command}`, commit {stamp})"])
+                     f"`make mc CORNER={corner}` (`{command}`, commit {stamp})"])
     return lines + table(["Corner", "Codes", "f0 after trim (MHz)", "Q after trim", "Netlist", "Made by"], body)
 
 

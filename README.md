@@ -58,7 +58,7 @@ At every corner the trim keeps at least two units to spare at each end of the ra
 
 ### Drift over temperature
 
-At a fixed code f0 follows the resistors' temperature coefficient, so you must find the code at the operating temperature. At the typical code at tt (`make drift` at commit 173fae7, extracted loop), f0 is 5.096, 4.947 and 4.787 MHz at -40, 27 and 85 C and 1.8 V, which is +3.00% and -3.25% from 27 C, or +1.8 and -2.0 trim steps of STEP% (the step from code 34 to code 35 in `make codes`). That is about one step for every 30 to 37 K. Over the supply at 27 C, f0 moves by -0.36% at 1.62 V and +0.29% at 1.98 V, less than a quarter of a step. The datasheet gives the same table.
+At a fixed code f0 follows the resistors' temperature coefficient, so you must find the code at the operating temperature. At the typical code at tt (`make drift` at commit 173fae7, extracted loop), f0 is 5.096, 4.947 and 4.787 MHz at -40, 27 and 85 C and 1.8 V, which is +3.00% and -3.25% from 27 C, or +1.8 and -1.9 trim steps of 1.68% (the step from code 34 to code 35 in `make codes`). That is about one step for every 30 to 38 K. Over the supply at 27 C, f0 moves by -0.36% at 1.62 V and +0.29% at 1.98 V, less than a quarter of a step. The datasheet gives the same table.
 
 ### Records outside CI
 
@@ -66,11 +66,11 @@ Longer runs are make targets. Each writes a record under `doc/records/` (or `doc
 
 | Target | Record | What it shows |
 |---|---|---|
-| `make mc CORNER=ss_hot` | `doc/records/mc_ss_hot.rst` | MC_SS_HOT |
-| `make mc CORNER=ff_cold` | `doc/records/mc_ff_cold.rst` | MC_FF_COLD |
-| `make codes` | `doc/records/codes.rst` | CODES |
+| `make mc CORNER=ss_hot` | `doc/records/mc_ss_hot.rst` | 30 samples after trim at ss_hot, every one at code 2 (2 units to spare): f0 4.957 to 5.015 MHz, Q 12.75 to 14.33 |
+| `make mc CORNER=ff_cold` | `doc/records/mc_ff_cold.rst` | 30 samples after trim at ff_cold, every one at code 57 (41 of 47 units): f0 4.980 to 5.027 MHz, Q 14.07 to 15.24 |
+| `make codes` | `doc/records/codes.rst` | Q at every code at tt: 14.00, 14.01 and 13.99 at codes 0, 34 and 63, within 0.15% of the typical code; over all 64 codes 13.77 to 14.96, highest in the low range, where f0 is highest and bits 1 and 0, which have no leg of R_3, raise Q by up to 0.3 within each group of four codes |
 | `make drift` | `doc/records/drift.rst` | f0 at the typical code at tt over -40, 27 and 85 C and over 1.62, 1.8 and 1.98 V (below) |
-| `make codestep` | `doc/records/codestep.rst` | CODESTEP |
+| `make codestep` | `doc/records/codestep.rst` | the range bit turned on at 5 us, from code 2 to the typical code 34, with the input at rest: out moves by at most 78.4 mV, and by at most 0.29 mV from 5 us after the change |
 | `make crossings` | `doc/crossings.rst` | the four crossing corners: every bench meets its row (below) |
 | `make mc CORNER=tt`, `ss_cold`, `ff_hot` | `doc/records/mc_tt.rst`, `mc_ss_cold.rst`, `mc_ff_hot.rst` | 30 samples after trim, made before the range bit and the Rz network (at tt f0 4.963 to 5.038 MHz and Q 13.33 to 15.00) |
 | `make tone800` | `doc/records/tone800.rst` | a 5 MHz tone at 783 mVpp output, made before the range bit: THD 0.64%, every trim plate between -0.06 mV and 1.24 V, so no junction is forward-biased |
