@@ -3,7 +3,7 @@ NOVIF at the crossings of the specification's ranges
 
 Each block's shortest bench runs once at the four crossing corners of crossings/novif.toml, outside CI. In ff_hot_low and ss_low_hot the transistors and the passives pull apart at low supply. In ff_high_cold and fs_high_cold the op-amps' unity-gain frequency is highest while the passives hold f0 low, which tests A3's own loop at code 0. ss_hot and ff_cold, the passives' extremes against temperature, are locked corners and run in CI. Every figure is listed, misses too.
 
-Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low,ss_low_hot,ff_high_cold,fs_high_cold``, run at commit e1941b0. The run simulated novif_bias, novif_opamp, novif_trim, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
+Written by ``novif/record.py`` on 2026-12-25 from ``signoff sim crossings/novif.toml opamp startup bank stb trim wake --samples 0 --corner ff_hot_low,ss_low_hot,ff_high_cold,fs_high_cold``, run at commit 7303c6f. The run simulated novif_bias, novif_opamp, novif_trim, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
 
 Every deck of the run was rerun in plain ngspice with its model checks on (84 of 84 decks run in plain ngspice).
 

@@ -3,7 +3,7 @@ Q across the trim range
 
 The AC bench runs at tt at every code. Code 0 gives the lowest capacitance and code 63 the highest, and codes 16 to 31 reach the same capacitance as codes 32 to 47. With the balance of the compensation switched with the code, Q must stay within 1% of its value at the typical code at both ends of the range. Bits 1 and 0 have no leg of R_3, so Q rises a little within each group of four codes.
 
-Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim signoff/novif.toml ac --corner tt --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33,34,35,36,37,38,39,40,41,42,43,44,45,46,47,48,49,50,51,52,53,54,55,56,57,58,59,60,61,62,63``, run at commit d50b374. The run simulated novif_bias, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
+Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim signoff/novif.toml ac --corner tt --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33,34,35,36,37,38,39,40,41,42,43,44,45,46,47,48,49,50,51,52,53,54,55,56,57,58,59,60,61,62,63``, run at commit 7303c6f. The run simulated novif_bias, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
 
 Every deck of the run was rerun in plain ngspice with its model checks on (64 of 64 decks run in plain ngspice).
 
@@ -18,264 +18,264 @@ ac bench
      - q
      - gain_db
    * - tt code=0.0
-     - 7.0436
-     - 14.003
-     - 22.732
+     - 7.0424
+     - 14.002
+     - 22.731
    * - tt code=1.0
-     - 6.869
+     - 6.8679
      - 14.281
      - 22.901
    * - tt code=2.0
-     - 6.7143
-     - 14.471
-     - 23.019
+     - 6.7132
+     - 14.472
+     - 23.02
    * - tt code=3.0
-     - 6.5606
-     - 14.73
-     - 23.174
+     - 6.5595
+     - 14.732
+     - 23.175
    * - tt code=4.0
-     - 6.4274
-     - 14.363
-     - 22.965
+     - 6.4263
+     - 14.366
+     - 22.966
    * - tt code=5.0
-     - 6.2834
-     - 14.588
-     - 23.099
+     - 6.2824
+     - 14.592
+     - 23.101
    * - tt code=6.0
-     - 6.1579
-     - 14.745
-     - 23.196
+     - 6.157
+     - 14.75
+     - 23.198
    * - tt code=7.0
-     - 6.0299
-     - 14.956
-     - 23.322
+     - 6.029
+     - 14.961
+     - 23.324
    * - tt code=8.0
-     - 5.9243
-     - 14.305
-     - 22.945
+     - 5.9234
+     - 14.31
+     - 22.949
    * - tt code=9.0
-     - 5.8014
-     - 14.49
-     - 23.057
+     - 5.8006
+     - 14.497
+     - 23.061
    * - tt code=10.0
-     - 5.6912
-     - 14.612
-     - 23.132
+     - 5.6904
+     - 14.619
+     - 23.136
    * - tt code=11.0
-     - 5.5813
-     - 14.786
-     - 23.237
+     - 5.5805
+     - 14.794
+     - 23.241
    * - tt code=12.0
-     - 5.4867
-     - 14.457
-     - 23.05
+     - 5.4859
+     - 14.464
+     - 23.054
    * - tt code=13.0
-     - 5.3823
-     - 14.612
-     - 23.143
+     - 5.3816
+     - 14.619
+     - 23.147
    * - tt code=14.0
-     - 5.2903
-     - 14.716
-     - 23.208
+     - 5.2896
+     - 14.725
+     - 23.212
    * - tt code=15.0
-     - 5.1964
-     - 14.863
-     - 23.296
+     - 5.1957
+     - 14.871
+     - 23.301
    * - tt code=16.0
-     - 5.1232
-     - 14.248
-     - 22.934
+     - 5.1226
+     - 14.256
+     - 22.938
    * - tt code=17.0
-     - 5.0314
-     - 14.387
-     - 23.017
+     - 5.0308
+     - 14.395
+     - 23.022
    * - tt code=18.0
-     - 4.9485
-     - 14.478
-     - 23.074
+     - 4.9479
+     - 14.487
+     - 23.079
    * - tt code=19.0
-     - 4.8656
-     - 14.609
-     - 23.154
+     - 4.865
+     - 14.618
+     - 23.159
    * - tt code=20.0
-     - 4.7908
-     - 14.319
-     - 22.986
+     - 4.7902
+     - 14.327
+     - 22.991
    * - tt code=21.0
-     - 4.7113
-     - 14.438
-     - 23.058
-   * - tt code=22.0
-     - 4.6409
-     - 14.52
-     - 23.11
-   * - tt code=23.0
-     - 4.5687
-     - 14.633
-     - 23.18
-   * - tt code=24.0
-     - 4.5089
-     - 14.225
-     - 22.94
-   * - tt code=25.0
-     - 4.4382
-     - 14.329
-     - 23.004
-   * - tt code=26.0
-     - 4.3738
-     - 14.396
-     - 23.046
-   * - tt code=27.0
-     - 4.3093
-     - 14.496
-     - 23.108
-   * - tt code=28.0
-     - 4.2517
-     - 14.248
-     - 22.964
-   * - tt code=29.0
-     - 4.1895
-     - 14.34
-     - 23.021
-   * - tt code=30.0
-     - 4.1339
-     - 14.403
-     - 23.06
-   * - tt code=31.0
-     - 4.0769
-     - 14.491
-     - 23.116
-   * - tt code=32.0
-     - 5.1233
-     - 13.771
-     - 22.647
-   * - tt code=33.0
-     - 5.0312
-     - 13.908
-     - 22.732
-   * - tt code=34.0
-     - 4.948
-     - 13.999
-     - 22.791
-   * - tt code=35.0
-     - 4.8649
-     - 14.128
-     - 22.872
-   * - tt code=36.0
-     - 4.7905
-     - 13.868
-     - 22.716
-   * - tt code=37.0
      - 4.7108
-     - 13.986
-     - 22.79
-   * - tt code=38.0
-     - 4.6401
-     - 14.069
-     - 22.843
-   * - tt code=39.0
-     - 4.5677
-     - 14.182
-     - 22.915
-   * - tt code=40.0
-     - 4.5061
-     - 13.798
-     - 22.683
-   * - tt code=41.0
-     - 4.4353
-     - 13.903
-     - 22.749
-   * - tt code=42.0
-     - 4.3707
-     - 13.972
-     - 22.793
-   * - tt code=43.0
-     - 4.3062
-     - 14.072
-     - 22.857
-   * - tt code=44.0
-     - 4.2489
-     - 13.85
-     - 22.724
-   * - tt code=45.0
-     - 4.1866
-     - 13.944
-     - 22.784
-   * - tt code=46.0
-     - 4.1309
-     - 14.009
-     - 22.826
-   * - tt code=47.0
-     - 4.0738
-     - 14.099
-     - 22.884
-   * - tt code=48.0
-     - 4.0281
-     - 13.771
-     - 22.681
-   * - tt code=49.0
-     - 3.9716
-     - 13.858
-     - 22.735
-   * - tt code=50.0
-     - 3.9199
-     - 13.915
-     - 22.772
-   * - tt code=51.0
-     - 3.868
-     - 13.998
-     - 22.825
-   * - tt code=52.0
-     - 3.8201
-     - 13.808
-     - 22.71
-   * - tt code=53.0
-     - 3.7697
-     - 13.887
-     - 22.76
-   * - tt code=54.0
-     - 3.7246
-     - 13.942
+     - 14.447
+     - 23.063
+   * - tt code=22.0
+     - 4.6404
+     - 14.529
+     - 23.115
+   * - tt code=23.0
+     - 4.5682
+     - 14.643
+     - 23.185
+   * - tt code=24.0
+     - 4.5084
+     - 14.234
+     - 22.946
+   * - tt code=25.0
+     - 4.4377
+     - 14.339
+     - 23.01
+   * - tt code=26.0
+     - 4.3733
+     - 14.406
+     - 23.052
+   * - tt code=27.0
+     - 4.3089
+     - 14.506
+     - 23.114
+   * - tt code=28.0
+     - 4.2513
+     - 14.257
+     - 22.969
+   * - tt code=29.0
+     - 4.189
+     - 14.35
+     - 23.027
+   * - tt code=30.0
+     - 4.1334
+     - 14.413
+     - 23.066
+   * - tt code=31.0
+     - 4.0765
+     - 14.501
+     - 23.122
+   * - tt code=32.0
+     - 5.1226
+     - 13.779
+     - 22.652
+   * - tt code=33.0
+     - 5.0306
+     - 13.916
+     - 22.737
+   * - tt code=34.0
+     - 4.9474
+     - 14.008
      - 22.796
-   * - tt code=55.0
-     - 3.6783
-     - 14.018
-     - 22.846
-   * - tt code=56.0
-     - 3.639
-     - 13.763
+   * - tt code=35.0
+     - 4.8643
+     - 14.138
+     - 22.878
+   * - tt code=36.0
+     - 4.7899
+     - 13.876
+     - 22.721
+   * - tt code=37.0
+     - 4.7102
+     - 13.995
+     - 22.796
+   * - tt code=38.0
+     - 4.6396
+     - 14.078
+     - 22.849
+   * - tt code=39.0
+     - 4.5672
+     - 14.191
+     - 22.921
+   * - tt code=40.0
+     - 4.5056
+     - 13.808
      - 22.689
-   * - tt code=57.0
-     - 3.5931
-     - 13.835
-     - 22.735
-   * - tt code=58.0
-     - 3.5508
-     - 13.884
-     - 22.767
-   * - tt code=59.0
-     - 3.5085
+   * - tt code=41.0
+     - 4.4348
+     - 13.913
+     - 22.755
+   * - tt code=42.0
+     - 4.3702
+     - 13.982
+     - 22.799
+   * - tt code=43.0
+     - 4.3057
+     - 14.083
+     - 22.863
+   * - tt code=44.0
+     - 4.2485
+     - 13.86
+     - 22.73
+   * - tt code=45.0
+     - 4.1861
      - 13.954
-     - 22.812
+     - 22.79
+   * - tt code=46.0
+     - 4.1304
+     - 14.019
+     - 22.832
+   * - tt code=47.0
+     - 4.0734
+     - 14.109
+     - 22.89
+   * - tt code=48.0
+     - 4.0277
+     - 13.78
+     - 22.687
+   * - tt code=49.0
+     - 3.9712
+     - 13.867
+     - 22.741
+   * - tt code=50.0
+     - 3.9195
+     - 13.925
+     - 22.778
+   * - tt code=51.0
+     - 3.8677
+     - 14.008
+     - 22.832
+   * - tt code=52.0
+     - 3.8197
+     - 13.817
+     - 22.716
+   * - tt code=53.0
+     - 3.7694
+     - 13.896
+     - 22.766
+   * - tt code=54.0
+     - 3.7242
+     - 13.952
+     - 22.802
+   * - tt code=55.0
+     - 3.678
+     - 14.028
+     - 22.852
+   * - tt code=56.0
+     - 3.6386
+     - 13.772
+     - 22.695
+   * - tt code=57.0
+     - 3.5928
+     - 13.845
+     - 22.742
+   * - tt code=58.0
+     - 3.5505
+     - 13.894
+     - 22.773
+   * - tt code=59.0
+     - 3.5082
+     - 13.964
+     - 22.818
    * - tt code=60.0
-     - 3.4698
-     - 13.797
-     - 22.717
+     - 3.4695
+     - 13.806
+     - 22.723
    * - tt code=61.0
-     - 3.4285
-     - 13.864
-     - 22.761
+     - 3.4282
+     - 13.874
+     - 22.767
    * - tt code=62.0
-     - 3.3912
-     - 13.912
-     - 22.791
+     - 3.3909
+     - 13.922
+     - 22.797
    * - tt code=63.0
-     - 3.3531
-     - 13.977
-     - 22.835
+     - 3.3528
+     - 13.987
+     - 22.841
 
 Rows
 ----
 
-- row q_typ, met on the schematic: 14.956 (at least 13, at most 15) at tt code=7.0; 64 values from 13.763 to 14.956
+- row q_typ, met on the schematic: 14.961 (at least 13, at most 15) at tt code=7.0; 64 values from 13.772 to 14.961
 

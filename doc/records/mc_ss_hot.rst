@@ -3,7 +3,7 @@ Mismatch after trim
 
 The trim search runs on each of 30 fixed-seed mismatch samples, and the rows read the trimmed figures of every sample.
 
-Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim signoff/novif.toml trim --corner ss_hot --samples 30``, run at commit e1941b0. The run simulated novif_bias, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
+Written by ``novif/record.py`` on 2026-12-24 from ``signoff sim signoff/novif.toml trim --corner ss_hot --samples 30``, run at commit 7303c6f. The run simulated novif_bias, novif_vref on their schematics, and the resonator loop, with its op-amps and trim banks, extracted from its layout.
 
 Every deck of the run was rerun in plain ngspice with its model checks on (217 of 217 decks run in plain ngspice).
 

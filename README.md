@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit e1941b0, the run that `make test` and CI repeat, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice` from `make extract`, the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit 7303c6f, the run that `make test` and CI repeat, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice` from `make extract`, the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Longer runs are make targets. Each writes a record under `doc/records/` (or `doc
 
 The records made before the range bit and the Rz network name their own commits and were not rerun for this design, because their runs take longer than the rest together. They hold the design as it was, 44 fixed units and a 5-bit trim.
 
-At the crossings (`make crossings`, at commit 173fae7), trim reaches 5 MHz within 1.1% at all four: codes 52, 53, 4 and 5 at ff_hot_low, ss_low_hot, ff_high_cold and fs_high_cold, with Q 14.73, 14.59, 13.62 and 13.88, and the tone after wake-up reads 22.3 to 23.0 dB within 3.2 us. A3's own loop keeps 77.1, 72.2, 67.5 and 60.9 degrees there at code 0, and the integrator-inverter loop 49.0, 51.6, 61.2 and 60.7 degrees at code 63. The reference starts at 7.9 uA or more. A review of the Rz network found A3's own loop at 53.0 degrees at fs, 1.62 V, -40 C, a corner outside the plan's table, and at 53.2 degrees at tt in one of four mismatch samples of the stb bench. Both are listed in `signoff/pending`.
+At the crossings (`make crossings`, at commit 7303c6f), trim reaches 5 MHz within 1.1% at all four: codes 52, 53, 4 and 5 at ff_hot_low, ss_low_hot, ff_high_cold and fs_high_cold, with Q 14.73, 14.59, 13.62 and 13.88, and the tone after wake-up reads 22.3 to 23.0 dB within 3.2 us. A3's own loop keeps 77.1, 72.2, 67.5 and 60.9 degrees there at code 0, and the integrator-inverter loop 49.0, 51.6, 61.2 and 60.7 degrees at code 63. The reference starts at 7.9 uA or more. A review of the Rz network found A3's own loop at 53.0 degrees at fs, 1.62 V, -40 C, a corner outside the plan's table, and at 53.2 degrees at tt in one of four mismatch samples of the stb bench. Both are listed in `signoff/pending`.
 
 The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, gives these figures on its schematic in `make opamp` (at commit 173fae7):
 
@@ -139,7 +139,7 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
 4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted loop at that code. Both Q are read from the -3 dB bandwidth.
 
-The figures below are from the model bench in `signoff run signoff/novif.toml` at commit e1941b0 (model on the fit, transistors on the extracted loop).
+The figures below are from the model bench in `signoff run signoff/novif.toml` at commit 7303c6f (model on the fit, transistors on the extracted loop).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
