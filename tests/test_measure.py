@@ -257,10 +257,10 @@ def table_search(table, target):
     return code, calls
 
 
-def trim_table(fixed=38, range_weight=16.0):
-    # f0 falls as 1 / sqrt(C), with C = fixed + trim units, and trim5 weighing range_weight units
+def trim_table(fixed=38, range_weight=16.0, bit4_weight=16.0):
+    # f0 falls as 1 / sqrt(C), with C = fixed + trim units, trim5 weighing range_weight units and trim4 bit4_weight
     def capacitance(code):
-        return fixed + range_weight * (code >> 5) + (code & 31)
+        return fixed + range_weight * (code >> 5) + bit4_weight * (code >> 4 & 1) + (code & 15)
     return [5.5e6 * math.sqrt(56 / capacitance(code)) for code in range(64)]
 
 
@@ -322,9 +322,7 @@ def test_search_best_code_in_the_overlap(range_weight, expected):
 
 def test_search_compares_the_twins_of_both_counts():
     # a light range bit and a heavy bit 4: the twin of the next count up is the nearest code
-    def capacitance(code):
-        return 38 + 15.8 * (code >> 5) + 16.3 * (code >> 4 & 1) + (code & 15)
-    table = [5.5e6 * math.sqrt(56 / capacitance(code)) for code in range(64)]
+    table = trim_table(range_weight=15.8, bit4_weight=16.3)
     code, _ = table_search(table, table[21])
     assert code == min(range(64), key=lambda k: abs(table[k] - table[21])) == 21
 
