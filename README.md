@@ -91,7 +91,7 @@ The op-amp, in the load of A3 (5 kOhm and 3.5 pF) and biased from `novif_bias`, 
 | Lag beyond 90 degrees at 5 MHz (deg) | -0.09 | -0.91 | 0.56 | -1.03 | 0.59 |
 | Supply current (mA) | 1.46 | 1.06 | 1.97 | 1.34 | 1.61 |
 
-The nulling resistor of each op-amp is a 4.7 um poly resistor in parallel with an nfet on en and an lvt pfet on enb, both in triode. They conduct most at cold and high supply, where the op-amp's 0 dB crossing rises onto the pair of its second pole and the Rz pole, and fade at ss and 1.62 V, so Rz falls where A3's own loop needs it and stays near 1.08 kOhm at tt, where the integrator-inverter loop needs the zero's lead. The attempts that led to it are in the failure record.
+The nulling resistor of each op-amp is a 4.7 um poly resistor in parallel with an nfet on en and an lvt pfet on enb, both in triode. They conduct most at cold and high supply, where the op-amp's 0 dB crossing rises onto the pair of its second pole and the Rz pole, and fade at ss and 1.62 V, so Rz falls where A3's own loop needs it and stays near 1.08 kOhm at tt (1.081 kOhm in one ac run of the three devices alone, held at the 0.948 V that x1 sits at in the op-amp bench at tt, at commit 2e8e188; the deck is not committed), where the integrator-inverter loop needs the zero's lead. The attempts that led to it are in the failure record.
 
 The zero, the second pole and the Rz pole come from the model's fit of the same bench (see Model below).
 
@@ -113,6 +113,8 @@ The three plots are drawn by `doc/plot.py` from the trim, wake and stb benches o
 
 The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units, each bank in four rows of 23 units (85 units and 7 spares). C1 and C2 take the middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take the rows above and below, and every bit's units lie symmetrically about the middle column. The summing-node straps run in their own gaps between rows, and every bit's plate track has a vss lane on both sides, because capacitance from a summing node or a plate to the bank's top lies across C1 or C2 (see the failure record). The 1.41 um resistors are one interleaved array with a dummy at each end, and the R_3 legs are a 0.35 um array with their switches on the s3 side. Every MIM's metal3 bottom plate is on the low-impedance side (C_a and C_f on lp and x3f, C_3 on vss).
 
+The figures below are from `make gds` and `signoff run signoff/novif_loop.toml` at commit 2e8e188, in CI.
+
 | Figure | Value |
 |---|---|
 | Size | 608 um x 559 um (0.340 mm2) |
@@ -122,7 +124,7 @@ The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from
 | Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 224, 193, 137 |
 | Q of the extracted loop alone at code 34, tt / ss_cold / ff_hot / ss_hot / ff_cold (ac bench of `signoff run signoff/novif_loop.toml`: ideal 40 uA bias currents, vcm at mid-rail; limit 11.5 to 17) | 13.79 / 12.72 / 15.69 / 12.89 / 14.93 |
 
-Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (about 94 fF across each Cc). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.01 at tt at code 34 (q_typ in `signoff run`); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (104 fF across each Cc in the extraction of the run above). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.01 at tt at code 34 (q_typ in `signoff run signoff/novif.toml` at the same commit); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
 
 ## Model
 
@@ -170,7 +172,7 @@ The record (`make record` at commit 8a48bd4, model and anchors at tt) reads as f
 
 ### Planted fault of the model
 
-`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 213.5 MHz, the pair at 620 MHz with a Q of 1.97) while the transistor filter's Q rises. `signoff run` catches it by model_q: -14.32, -17.21 and -12.07% at tt, ss_cold and ff_hot, with the model at Q 14.16 against 16.52 on transistors at tt (faults check of `signoff run signoff/novif.toml`). Without the fault the model's error is -6.04% at tt.
+`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 212.6 MHz, the pair at 620 MHz with a Q of 1.98) while the transistor filter's Q rises. `signoff run` catches it by model_q: -15.06, -17.55, -12.20, -21.11 and -10.91% at tt, ss_cold, ff_hot, ss_hot and ff_cold, with the model at Q 13.83 against 16.29 on transistors at tt (faults check of `signoff run signoff/novif.toml` at commit 2e8e188, in CI). Without the fault the model's error is -6.61% at tt (the model row above).
 
 ## Using it
 
