@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/novif.toml` at commit 7303c6f, 
 | Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | | | |
 | Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -6.61 | -6.59 | -5.85 | -7.29 | -5.34 |
 
-At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63), read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0`). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0`). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest. Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.35 to 0.69 MHz over the five corners (stb in `signoff run signoff/novif.toml` at commit 2e8e188, in CI), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Drift over temperature
 
