@@ -4,11 +4,8 @@
 .subckt novif_open vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm a1o x3 x3f x3c vfo
 
 * enable buffer
-* enb_i and en_i drive every power-down switch in the bias, the reference and three op-amps
-xen1n enb_i en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen1p enb_i en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xen2n en_i enb_i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xen2p en_i enb_i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* en_i and enb_i drive every power-down switch in the bias, the reference and three op-amps
+xen vdd vss en en_i enb_i novif_buf
 
 * trim buffers
 xb5 vdd vss trim5 t5 t5b novif_buf
@@ -29,11 +26,3 @@ xloop vdd vss in out a1o lp x3 x3f x3c vcm ib1 ib2 ib3 en_i enb_i t5 t4 t3 t2 t1
 .subckt novif vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm
 xopen vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 in out lp vcm out x3 x3 x3 vcm novif_open
 .ends novif
-
-* two inverters from a trim pin to the switch and tie gates of four banks
-.subckt novif_buf vdd vss a y yb
-xn1 yb a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 yb a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 y yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 y yb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends novif_buf
