@@ -118,7 +118,13 @@ def ptap_ring(canvas, x1, y1, x2, y2, metal=("bottom", "top", "left", "right"), 
         "left": (x1, y1 + width, x1 + width, y2 - width),
         "right": (x2 - width, y1 + width, x2, y2 - width),
     }
-    return {side: tap_strip(canvas, *box, "n", side in metal) for side, box in sides.items()}
+    strips = {side: tap_strip(canvas, *box, "n", side in metal) for side, box in sides.items()}
+    # Run the side strips' met1 into the corners, where their centred cuts can leave a gap under met1 spacing
+    for side in ("left", "right"):
+        if side in metal:
+            left, _, right, _ = strips[side]
+            strips[side] = canvas.box("met1", left, y1 + 0.09, right, y2 - 0.09)
+    return strips
 
 
 def diode(canvas, x, y, side=1.0):
@@ -132,7 +138,7 @@ def diode(canvas, x, y, side=1.0):
     return canvas.box("met1", cuts[0] - 0.06, cuts[1] - 0.03, cuts[2] + 0.06, cuts[3] + 0.03)
 
 
-def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, straps=None):
+def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, straps=None, widths=None):
     """Draw one row of fingers from (x, y), the lower left corner of the diffusion.
 
     gates holds each finger's gate net and sd the nf + 1 source/drain nets between them.
@@ -188,11 +194,13 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, s
         yc = y + w - 0.25 - PITCH * tracks[net]
         assert yc >= y + 0.2, (net, tracks[net], w)
         assert low + 0.16 <= yc <= high - 0.16, (net, yc, end)
-        canvas.box("met1", cx + 0.015, yc - 0.16, cx + 0.275, yc + 0.16)
-        canvas.box("via", cx + 0.07, yc - 0.075, cx + 0.22, yc + 0.075)
-        used[net] = yc
-    for net, yc in used.items():
-        ports.append((net, "met2", canvas.box("met2", x - 0.1, yc - 0.13, x_end + 0.1, yc + 0.13)))
+        half = (widths or {}).get(net, 0.26) / 2
+        pad_low, pad_high = max(low, yc - half) if half > 0.13 else yc - 0.16, min(high, yc + half) if half > 0.13 else yc + 0.16
+        canvas.box("met1", cx + 0.015, pad_low, cx + 0.275, pad_high)
+        canvas.array("via", cx + 0.07, pad_low + 0.085, cx + 0.22, pad_high - 0.085, 0.15, 0.17)
+        used[net] = (yc, half)
+    for net, (yc, half) in used.items():
+        ports.append((net, "met2", canvas.box("met2", x - 0.1, yc - half, x_end + 0.1, yc + half)))
 
     # Contact the gates, with one poly bar when the fingers are too short for their own heads
     yh = y + w + HEAD
