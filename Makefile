@@ -75,11 +75,16 @@ signoff-novif: deps gds model-osdi
 
 # drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
 GDS := build/gds/novif_loop.gds
+VREF_GDS := build/gds/novif_vref.gds
 
-gds: $(GDS)
+gds: $(GDS) $(VREF_GDS)
 
 $(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
 	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
+
+# drawn mid-rail reference, signed off by signoff/novif_vref.toml
+$(VREF_GDS): layout/novif_vref.py layout/sky130.py cells/novif_vref.spice
+	$(PYTHON_EXE) layout/novif_vref.py build/gds
 
 # the layout picture of the README and the datasheet
 picture: $(GDS)

@@ -47,11 +47,16 @@ def tone(folder):
 
 def margin(folder, name, code):
     """Phase margin, crossing frequency and crossing count of one break at one code."""
+    return break_margin(folder, name, f"stb_{name}_{code}")
+
+
+def break_margin(folder, name, stem):
+    """Phase margin, crossing frequency and crossing count of one break from its two injection tables."""
     driver, load, probe, above = BREAKS[name]
-    path = folder / f"stb_{name}_{code}_v.txt"
+    path = folder / f"{stem}_v.txt"
     header, data = measure.read_table(path, until=3e9)
     voltage_ratio = -measure.column(header, data, driver, path) / measure.column(header, data, load, path)
-    path = folder / f"stb_{name}_{code}_i.txt"
+    path = folder / f"{stem}_i.txt"
     header, currents = measure.read_table(path, until=3e9)
     if currents.shape[0] != data.shape[0] or (currents[:, 0] != data[:, 0]).any():
         raise MeasureError(f"{path}: not the frequencies of the voltage run")
@@ -74,8 +79,16 @@ def stb(folder):
         print(f"code_{name} = {code}")
 
 
+def vref(folder):
+    """The follower's margin from the reference's own stability bench, at its one crossing."""
+    phase, crossing, count = break_margin(folder, "buffer", "vref_stb")
+    print(f"pm_buffer_deg = {phase:.2f}")
+    print(f"f_buffer_mhz = {crossing / 1e6:.3f}")
+    print(f"crossings_buffer = {count}")
+
+
 def main(argv):
-    benches = {"ac": ac, "tone": tone, "stb": stb}
+    benches = {"ac": ac, "tone": tone, "stb": stb, "vref": vref}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m novif.post {'|'.join(benches)}")
     try:
