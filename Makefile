@@ -76,10 +76,14 @@ signoff-novif: deps gds model-osdi
 # drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
 GDS := build/gds/novif_loop.gds
 
-gds: $(GDS)
+gds: $(GDS) build/gds/novif_buf.gds
 
 $(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
 	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
+
+# the enable and trim buffer
+build/gds/novif_buf.gds: layout/novif_buf.py layout/sky130.py cells/novif_buf.spice
+	$(PYTHON_EXE) layout/novif_buf.py build/gds
 
 # the layout picture of the README and the datasheet
 picture: $(GDS)
