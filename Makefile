@@ -19,7 +19,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds antenna picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -84,6 +84,14 @@ $(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
 # the enable and trim buffer
 build/gds/novif_buf.gds: layout/novif_buf.py layout/sky130.py cells/novif_buf.spice
 	$(PYTHON_EXE) layout/novif_buf.py build/gds
+
+# every drawn block's GDS; the bias and the reference join once their layout scripts exist
+GDS_BLOCKS := build/gds/novif_loop.gds build/gds/novif_opamp.gds build/gds/novif_buf.gds \
+	$(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/novif_bias.py layout/novif_vref.py))
+
+# Magic's antenna check of every drawn block, with its logs under build/antenna
+antenna: gds
+	$(PYTHON) -m novif.antenna $(GDS_BLOCKS)
 
 # the layout picture of the README and the datasheet
 picture: $(GDS)
