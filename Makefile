@@ -19,7 +19,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds antenna picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -73,22 +73,37 @@ datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-no
 signoff-novif: deps gds model-osdi
 	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
 
-# drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
+# drawn blocks under build/gds, each from its own script with the klayout module of PYTHON_EXE
 GDS := build/gds/novif_loop.gds
-VREF_GDS := build/gds/novif_vref.gds
+GDS_BLOCKS := $(foreach block,novif_opamp novif_loop novif_bias novif_vref novif_buf,build/gds/$(block).gds)
 
-gds: $(GDS) $(VREF_GDS)
+gds: $(GDS_BLOCKS)
 
-$(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
-	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
+$(GDS): layout/novif_loop.py layout/novif_opamp.py layout/sky130.py cells/novif_loop.spice cells/novif_opamp.spice cells/novif_trim.spice
+	$(PYTHON_EXE) layout/novif_loop.py build/gds
 
-# drawn mid-rail reference, signed off by signoff/novif_vref.toml
-$(VREF_GDS): layout/novif_vref.py layout/sky130.py cells/novif_vref.spice
-	$(PYTHON_EXE) layout/novif_vref.py build/gds
+build/gds/%.gds: layout/%.py layout/sky130.py cells/%.spice
+	$(PYTHON_EXE) $< build/gds
 
 # the layout picture of the README and the datasheet
-picture: $(GDS)
-	cp build/gds/novif_loop.png doc/novif_loop.png
+build/gds/novif_loop.png: $(GDS)
+	$(PYTHON_EXE) -m novif.picture $< $@
+
+picture: build/gds/novif_loop.png
+	cp $< doc/novif_loop.png
+
+# Magic's antenna check of every drawn block, with its logs under build/antenna
+antenna: gds
+	$(PYTHON) -m novif.antenna $(GDS_BLOCKS)
+
+# the generated trim cell, written again by its generator; trim-check fails when the committed one differs
+trim-cell:
+	$(PYTHON) cells/novif_trim.py
+
+trim-check:
+	@mkdir -p build
+	$(PYTHON) cells/novif_trim.py build/novif_trim.spice
+	diff -u cells/novif_trim.spice build/novif_trim.spice
 
 # extracted loop at build/extracted/novif_loop.spice, the netlist that every bench simulates
 extract: gds
@@ -98,7 +113,7 @@ extract: gds
 core: deps gds
 	signoff run signoff/novif_loop.toml -j $(CORES)
 
-test: unit signoff
+test: unit trim-check antenna signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

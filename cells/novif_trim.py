@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trimmed integrating capacitor netlist generator."""
 
+import sys
 from pathlib import Path
 
 # Capacitor array
@@ -110,7 +111,7 @@ def netlist():
 
 
 def main():
-    target = Path(__file__).with_name("novif_trim.spice")
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("novif_trim.spice")
     print(f"writing {target}")
     target.write_text(netlist())
     print(f"done, {FIXED_UNITS + sum(UNITS.values())} MIM units, {len(UNITS)} switches and {len(UNITS)} ties")
