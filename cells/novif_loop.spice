@@ -71,18 +71,18 @@ xd2 lp vss vss t5 t4 t3 t2 t1 t0 t5b t4b t3b t2b t1b t0b novif_trim
 
 * antenna diodes
 * The inverted bits drive only the tie gates, so their long buses would charge those gates in
-* manufacture. One 1 um x 1 um diode on each bus, on both sides of the array, drains them.
-dant5_left vss t5b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant4_left vss t4b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant3_left vss t3b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant2_left vss t2b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant1_left vss t1b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant0_left vss t0b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant5_right vss t5b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant4_right vss t4b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant3_right vss t3b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant2_right vss t2b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant1_right vss t1b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
-dant0_right vss t0b sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4
+* manufacture. One 0.7 um x 0.7 um diode on each bus, on both sides of the array, drains them.
+dant5_left vss t5b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant4_left vss t4b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant3_left vss t3b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant2_left vss t2b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant1_left vss t1b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant0_left vss t0b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant5_right vss t5b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant4_right vss t4b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant3_right vss t3b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant2_right vss t2b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant1_right vss t1b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
+dant0_right vss t0b sky130_fd_pr__diode_pw2nd_05v5 area=0.49 pj=2.8
 
 .ends novif_loop

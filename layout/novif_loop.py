@@ -29,7 +29,7 @@ BANKS = {
 }
 SWITCH_FINGER = 4.4
 RING_GAP = 1.5
-DIODE_SIDE = 1.0
+DIODE_SIDE = 0.7
 FIXED_UNITS = 38
 # Bit 5 is a range bit of the same weight as bit 4
 UNITS = {5: 16, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
@@ -378,11 +378,15 @@ def switch_pair(canvas, bank, bit, side, x0, y, buses, gates, metal4, touch):
     yc = (right[1] + right[3]) / 2
     canvas.box("met3", min(right[0], bus), yc - 0.2, max(right[2], bus), yc + 0.2)
     canvas.stack("met3", "met4", bus - 0.3, yc - 0.3, bus + 0.3, yc + 0.3)
+    # Take the tie's gate to its bus on met3, so that in manufacture it meets the bus's diode
+    # before it gathers any long wire below
     gx = gates[(side, f"t{bit}b")]
     yc = (gate[1] + gate[3]) / 2
+    cx = (gate[0] + gate[2]) / 2
     touch((side, f"t{bit}b"), yc)
-    canvas.box("met1", min(gate[0], gx) - 0.2, gate[1], max(gate[2], gx) + 0.2, gate[3])
-    canvas.stack("met1", "met2", gx - 0.2, yc - 0.2, gx + 0.2, yc + 0.2)
+    canvas.stack("met1", "met3", cx - 0.25, yc - 0.25, cx + 0.25, yc + 0.25)
+    canvas.box("met3", min(cx, gx) - 0.2, yc - 0.2, max(cx, gx) + 0.2, yc + 0.2)
+    canvas.stack("met2", "met3", gx - 0.25, yc - 0.25, gx + 0.25, yc + 0.25)
     return gate[3] + 1.0
 
 
@@ -491,8 +495,8 @@ def legs(layout):
         x = extent[2] + 4.5
 
     # Ring the switches with substrate taps, returned on a met3 stub of their own
-    ring = ptap_ring(canvas, -2.4, 1.6, x - 1.1, 9.5)
-    x_stub = -1.8
+    ring = ptap_ring(canvas, -3.4, 1.6, x - 1.1, 9.5)
+    x_stub = -2.6
     strip = ring["bottom"]
     middle_y = (strip[1] + strip[3]) / 2
     lift(canvas, x_stub, middle_y, "met1", top)
@@ -636,11 +640,16 @@ def route(canvas, pins, y_low, y_high, tracks, labels):
     for net, x, side in pins:
         ty = level(index[net])
         stubs.append((net, x, side, (y_low, ty + 0.25) if side == "up" else (ty - 0.25, y_high)))
+    fills = []
     for i, (net, x, side, (low, high)) in enumerate(stubs):
         for other, x_other, side_other, (low_other, high_other) in stubs[i + 1:]:
-            if other == net or abs(x - x_other) >= 0.9:
+            if abs(x - x_other) >= 0.9:
                 continue
             apart = high < low_other - 0.3 or high_other < low - 0.3
+            # Fill between two stubs of one net that run side by side, so that no notch is left
+            if other == net and not apart:
+                fills.append((min(x, x_other), max(low, low_other), max(x, x_other), min(high, high_other)))
+                continue
             assert apart or (side == side_other and abs(x - x_other) >= 0.75), f"channel: {net} and {other} at {x}"
 
     # Draw the tracks and the stubs, with a via on every vss track that a vss stub crosses
@@ -651,10 +660,16 @@ def route(canvas, pins, y_low, y_high, tracks, labels):
             canvas.box("met2", low - 0.25, ty - 0.2, high + 0.25, ty + 0.2)
             if net in labels and k == index[net]:
                 canvas.label("met2", (low + high) / 2, ty, net)
+    for x1, y1, x2, y2 in fills:
+        canvas.box("met3", x1 - 0.2, y1, x2 + 0.2, y2)
     joined = {k: 0 for k in shields}
+    placed = []
     for net, x, _, (low, high) in stubs:
         canvas.box("met3", x - 0.2, low, x + 0.2, high)
-        canvas.stack("met2", "met3", x - 0.25, level(index[net]) - 0.25, x + 0.25, level(index[net]) + 0.25)
+        # One via serves two stubs of a net that the fill has joined
+        if not any(other == net and abs(x - x_other) < 0.9 for other, x_other in placed):
+            canvas.stack("met2", "met3", x - 0.25, level(index[net]) - 0.25, x + 0.25, level(index[net]) + 0.25)
+            placed.append((net, x))
         if net != "vss":
             continue
         for k, (left, right) in shields.items():
