@@ -73,13 +73,17 @@ datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-no
 signoff-novif: deps gds model-osdi
 	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
 
-# drawn loop and op-amp under build/gds with their picture, with the klayout module of PYTHON_EXE
+# drawn loop and op-amp under build/gds with their picture, and the drawn bias, with the klayout module of PYTHON_EXE
 GDS := build/gds/novif_loop.gds
+BIAS_GDS := build/gds/novif_bias.gds
 
-gds: $(GDS)
+gds: $(GDS) $(BIAS_GDS)
 
 $(GDS): layout/novif_loop.py $(wildcard cells/*.spice)
 	$(PYTHON_EXE) layout/novif_loop.py build/gds build/gds/novif_loop.png
+
+$(BIAS_GDS): layout/novif_bias.py layout/sky130.py cells/novif_bias.spice
+	$(PYTHON_EXE) layout/novif_bias.py build/gds
 
 # the layout picture of the README and the datasheet
 picture: $(GDS)

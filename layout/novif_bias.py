@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
-from sky130 import SD, Canvas, mos, ptap_ring, resistor, tap, tap_strip  # noqa: E402
+from sky130 import SD, Canvas, mos, ptap_ring, resistor, tap  # noqa: E402
 
 PORTS = ["vdd", "vss", "en", "enb", "ib1", "ib2", "ib3", "ib4"]
 
@@ -36,6 +36,7 @@ RESISTOR_ROWS = [2.0, 4.7, 7.4]
 # Matched pfet row: three diffusions, each with its first strip's net; None is a dummy on vdd
 PFET_X = 3.0
 PFET_GAP = 1.0
+PFET_FINGER = 20
 PFET_ROW = [
     ("vdd", [None, "xout1", "xout1", "xout2", "xout2", "xout3", "xout3", "xpmirror"]),
     ("vbp", ["xpdiode"]),
@@ -68,8 +69,9 @@ LOWER = [
 BRIDGES = [("vres", "met2", 0, 2), ("vbp", "met2", 0, 2), ("vbn", "met1", 0, 3), ("vbn", "met1", 8, 9)]
 # Narrow strips that neighbouring blocks join on metal3 (net, first block, second block)
 JOINS = [("pullup", 7, 8), ("pullup_mid", 8, 9)]
+# Taps under the lower row (x1, x2, y), the n tap with the x of its stub to vdd
 NFET_TAP = (1.2, 21.0, LOWER_TOP - 5.81)
-NWELL_TAP = (23.0, 51.57, LOWER_TOP - 3.6)
+NWELL_TAP = (23.0, 51.57, LOWER_TOP - 3.6, 29.08)
 
 # Channel tracks from the bottom, between the lower row and the pfet row
 CHANNEL = ["sense", "enb", "en", "vbn", "vbp", "vdd"]
@@ -142,14 +144,15 @@ def bias(layout):
     strips = []
     for start, fingers in PFET_ROW:
         gates, sd = chain(fingers, start)
-        device, _, l = DEVICES[fingers[0] or fingers[1]][:3]
-        mos(canvas, x, PFET_Y, device, 20, l, gates, sd, PFET_SLOTS, PFET_GATES)
+        device, total, l, count = DEVICES[fingers[0] or fingers[1]][:4]
+        assert total / count == PFET_FINGER
+        mos(canvas, x, PFET_Y, device, PFET_FINGER, l, gates, sd, PFET_SLOTS, PFET_GATES)
         ends = [j for j, name in ((0, fingers[0]), (len(sd) - 1, fingers[-1])) if name is None]
         strips += [(x + j * (l + SD) + SD / 2, net, j in ends) for j, net in enumerate(sd)]
         x += len(fingers) * l + (len(fingers) + 1) * SD + PFET_GAP
     right = x - PFET_GAP
-    slot = {net: PFET_Y + 20 - 0.25 - 0.5 * k for net, k in PFET_SLOTS.items()}
-    gate = {net: PFET_Y + 20 + 0.8 + 0.5 * k for net, k in PFET_GATES.items()}
+    slot = {net: PFET_Y + PFET_FINGER - 0.25 - 0.5 * k for net, k in PFET_SLOTS.items()}
+    gate = {net: PFET_Y + PFET_FINGER + 0.8 + 0.5 * k for net, k in PFET_GATES.items()}
     for net, y in slot.items():
         canvas.box("met2", PFET_X - 0.1, y - 0.13, right + 0.1, y + 0.13)
         if net in PORTS:
@@ -175,7 +178,7 @@ def bias(layout):
 
     # Draw the resistor between its dummies, and tie both ends of the dummies to the ring
     turned = Turned(canvas)
-    name, w, l, first, second = RESISTOR
+    _, w, l, _, _ = RESISTOR
     heads = []
     for y in RESISTOR_ROWS:
         low, high = resistor(turned, y, RESISTOR_X, w, l)
@@ -193,16 +196,15 @@ def bias(layout):
         gates, sd = chain(fingers, start)
         device, total, l, count = DEVICES[fingers[0]][:4]
         w = total / count
-        block, extent = mos(canvas, x, LOWER_TOP - w, device, w, l, gates, sd, slots, LOWER_GATES)
-        ports.append((block, extent))
+        ports.append(mos(canvas, x, LOWER_TOP - w, device, w, l, gates, sd, slots, LOWER_GATES)[0])
     for net, layer, first_block, last_block in BRIDGES:
-        rects = [r for k in (first_block, last_block) for n, lay, r in ports[k][0] if n == net and lay == layer]
+        rects = [r for k in (first_block, last_block) for n, lay, r in ports[k] if n == net and lay == layer]
         canvas.box(layer, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
 
     # Join the narrow strips that neighbours share
     for net, first_block, second_block in JOINS:
-        a = [r for n, _, r in ports[first_block][0] if n == net][0]
-        b = [r for n, _, r in ports[second_block][0] if n == net][0]
+        a = [r for n, _, r in ports[first_block] if n == net][0]
+        b = [r for n, _, r in ports[second_block] if n == net][0]
         canvas.box("met3", a[0], min(a[1], b[1]), b[2], max(a[3], b[3]))
 
     # Draw the nfet tap, tied to the ring, and the start-up pfets' tap and well
@@ -210,11 +212,11 @@ def bias(layout):
     canvas.box("met1", left[0], nfet_tap[1], nfet_tap[0] + 0.5, nfet_tap[3])
     nwell_tap = tap(canvas, NWELL_TAP[0], NWELL_TAP[1], NWELL_TAP[2], "p")
     canvas.box("nwell", NWELL_TAP[0] - 0.3, NWELL_TAP[2] - 0.3, NWELL_TAP[1] + 0.3, LOWER_TOP + 2.2)
-    riser(canvas, 29.08, [("met1", centre(nwell_tap)), ("met2", CHANNEL_Y["vdd"])])
+    riser(canvas, NWELL_TAP[3], [("met1", centre(nwell_tap)), ("met2", CHANNEL_Y["vdd"])])
 
     # Take every port of the lower row to its target, stretching the port on its own layer to the stub
     targets = {"tap": ("met1", centre(nfet_tap)), "resistor": ("met1", centre(main))}
-    for (x0, _, _, _, stubs), (block, _) in zip(LOWER, ports):
+    for (x0, _, _, _, stubs), block in zip(LOWER, ports):
         for net, offset, target in stubs:
             x = x0 + offset
             points = [targets[target] if target in targets else ("met2", CHANNEL_Y[net])]
