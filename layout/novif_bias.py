@@ -12,7 +12,7 @@ PORTS = ["vdd", "vss", "en", "enb", "ib1", "ib2", "ib3", "ib4"]
 # Devices (name: device, total W, L, fingers, drain, gate, source); nfets sit on vss, pfets on vdd
 DEVICES = {
     "xreference": ("nfet_01v8_lvt", 5, 0.5, 1, "vbn", "vbn", "vss"),
-    "xwide": ("nfet_01v8_lvt", 20, 0.5, 4, "vbp", "vbn", "vres"),
+    "xwide": ("nfet_01v8_lvt", 20, 0.5, 1, "vbp", "vbn", "vres"),
     "xpdiode": ("pfet_01v8_lvt", 20, 4, 1, "vbp", "vbp", "vdd"),
     "xpmirror": ("pfet_01v8_lvt", 20, 4, 1, "vbn", "vbp", "vdd"),
     "xout1": ("pfet_01v8_lvt", 80, 4, 4, "ib1", "vbp", "vdd"),
@@ -45,16 +45,25 @@ PFET_ROW = [
 PFET_SLOTS = {"ib1": 0, "ib2": 1, "ib3": 2, "ib4": 3, "vbn": 4, "vbp": 5, "vdd": 39}
 PFET_GATES = {"vbp": 0, "vdd": 1}
 
+# Reference pair on its side, so that each device keeps the schematic's single finger: name, x and y of the
+# diffusion's lower left corner from the pair's, strips from the bottom, slots. PAIR_Y puts the source strip
+# of xwide level with the resistor's head, which it reaches on metal2 through a via PAIR_VIA left of the diffusion.
+PAIR_X, PAIR_Y = 41.0, 5.26
+PAIR = [
+    ("xwide", 0.0, 0.0, ["vres", "vbp"], {"vbp": 0, "vres": 1}),
+    ("xreference", 7.5, 1.38, ["vbn", "vss"], {"vbn": 0, "vss": 1}),
+]
+PAIR_VIA = 0.75
+# Guard ring around both, from the diffusions to its outer edge (left, bottom, right, top)
+PAIR_GUARD = (1.4, 0.8, 1.8, 0.8)
+
 # Lower row with the diffusion tops aligned: x, fingers, first strip's net, slots, and the stubs
-# (net, x from the block, target) that take each port to a channel track, the tap or the resistor
+# (net, x from the block, target) that take each port to a channel track or the tap
 LOWER_TOP = 16.0
 LOWER_GATES = {"vbn": 0, "sense": 1, "enb": 2}
-PAIR_SLOTS = {"vres": 0, "vbp": 1, "vbn": 2, "vss": 3}
 LOWER = [
-    (3.0, ["xwide", "xwide"], "vres", PAIR_SLOTS, [("vres", 0.145, "resistor"), ("vbp", 0.935, "up")]),
-    (5.87, ["xreference"], "vbn", PAIR_SLOTS, [("vbn", 0.145, "up"), ("vss", 0.935, "tap")]),
-    (7.95, ["xwide", "xwide"], "vres", PAIR_SLOTS, []),
-    (10.82, ["xstart_sense"], "vss", {"sense": 0, "vss": 1}, [("vss", 0.145, "tap"), ("sense", 0.935, "up")]),
+    (10.82, ["xstart_sense"], "vss", {"sense": 0, "vss": 1},
+     [("vss", 0.145, "tap"), ("sense", 0.935, "up"), ("vbn", -0.5, "up")]),
     (13.4, ["xstart_kick"], "vbp", {}, [("vbp", 0.145, "up"), ("vss", 1.435, "tap"), ("sense", 1.1, "up")]),
     (16.5, ["xclamp_vbn"], "vss", {"vbn": 0, "vss": 1},
      [("vss", 0.145, "tap"), ("vbn", 1.4, "up"), ("enb", 0.365, "up")]),
@@ -66,9 +75,9 @@ LOWER = [
      [("vdd", -0.8, "up"), ("vbp", 1.6, "up"), ("en", 0.415, "up")]),
 ]
 # Spans that join a net's slots or gate tracks across neighbouring blocks (net, layer, first and last block)
-BRIDGES = [("vres", "met2", 0, 2), ("vbp", "met2", 0, 2), ("vbn", "met1", 0, 3), ("vbn", "met1", 8, 9)]
+BRIDGES = [("vbn", "met1", 5, 6)]
 # Narrow strips that neighbouring blocks join on metal3 (net, first block, second block)
-JOINS = [("pullup", 7, 8), ("pullup_mid", 8, 9)]
+JOINS = [("pullup", 4, 5), ("pullup_mid", 5, 6)]
 # Taps under the lower row (x1, x2, y), the n tap with the x of its stub to vdd
 NFET_TAP = (1.2, 21.0, LOWER_TOP - 5.81)
 NWELL_TAP = (23.0, 51.57, LOWER_TOP - 3.6, 29.08)
@@ -190,6 +199,44 @@ def bias(layout):
     canvas.box("met1", heads[0][1][0], bottom[1], heads[0][1][2], heads[2][1][3])
     main = heads[1][0]
 
+    # Place the reference pair on its side, and keep each device's diffusion and ports
+    diffusion, pair_ports = {}, {}
+    for name, dx, dy, sd, slots in PAIR:
+        device, w, l, _, _, gate_net, _ = DEVICES[name]
+        x, y = PAIR_X + dx, PAIR_Y + dy
+        drawn, _ = mos(turned, y, x, device, w, l, [gate_net], sd, slots, {gate_net: 0})
+        diffusion[name] = (x, y, x + w, y + l + 2 * SD)
+        pair_ports[name] = {(net, layer): (r[1], r[0], r[3], r[2]) for net, layer, r in drawn}
+    wide, reference = diffusion["xwide"], diffusion["xreference"]
+
+    # Fill the nsdm gap between the two, which is narrower than the implant spacing
+    canvas.box("nsdm", reference[0] - 0.125, wide[3], reference[2] + 0.125, reference[1])
+
+    # Draw the guard ring and tie it to the block's ring
+    left_margin, bottom_margin, right_margin, top_margin = PAIR_GUARD
+    guard = ptap_ring(canvas, wide[0] - left_margin, wide[1] - bottom_margin, wide[2] + right_margin,
+                      reference[3] + top_margin, metal=("bottom", "top"))
+    canvas.box("met1", wide[2] - 1.0, bottom[1], wide[2], guard["bottom"][3])
+
+    # Short the reference's gate to its drain strip and its source strip to the guard
+    reference_gate = pair_ports["xreference"][("vbn", "met1")]
+    canvas.box("met1", reference[2] - 0.5, reference[1] + 0.03, reference_gate[2], reference[1] + 0.26)
+    canvas.box("met1", reference[0] + 0.04, reference[3] - 0.26, reference[2] - 0.04, guard["top"][3])
+
+    # Carry vres from the wide device's source strip to the resistor on metal2
+    y = wide[1] + SD / 2
+    via = wide[0] - PAIR_VIA
+    head = (main[0] + main[2]) / 2
+    canvas.box("met1", via, wide[1] + 0.03, wide[0] + 0.04, wide[1] + 0.26)
+    for x1, x2 in ((via, via + 0.4), (head - 0.5, head + 0.5)):
+        canvas.stack("met1", "met2", x1, y - 0.2, x2, y + 0.2)
+    canvas.box("met2", head - 0.5, y - 0.2, via + 0.4, y + 0.2)
+
+    # Take vbp and both vbn ports up to the channel
+    for name, net, layer in [("xwide", "vbp", "met2"), ("xwide", "vbn", "met1"), ("xreference", "vbn", "met2")]:
+        rect = pair_ports[name][(net, layer)]
+        riser(canvas, (rect[0] + rect[2]) / 2, [(layer, centre(rect)), ("met2", CHANNEL_Y[net])])
+
     # Place the lower row
     ports = []
     for x, fingers, start, slots, _ in LOWER:
@@ -215,7 +262,7 @@ def bias(layout):
     riser(canvas, NWELL_TAP[3], [("met1", centre(nwell_tap)), ("met2", CHANNEL_Y["vdd"])])
 
     # Take every port of the lower row to its target, stretching the port on its own layer to the stub
-    targets = {"tap": ("met1", centre(nfet_tap)), "resistor": ("met1", centre(main))}
+    targets = {"tap": ("met1", centre(nfet_tap))}
     for (x0, _, _, _, stubs), block in zip(LOWER, ports):
         for net, offset, target in stubs:
             x = x0 + offset

@@ -81,8 +81,7 @@ def test_device_matches_the_schematic(layout, name):
     assert nets[3] == ("vss" if device.startswith("nfet") else "vdd")
     assert width == pytest.approx(parameters["w"])
     assert length == pytest.approx(parameters["l"])
-    if parameters.get("nf", 1) > 1:
-        assert fingers == parameters["nf"]
+    assert fingers == parameters.get("nf", 1)
 
 
 def test_every_finger_is_placed(layout):
@@ -91,6 +90,7 @@ def test_every_finger_is_placed(layout):
         placed.update(name for name in fingers if name)
     for _, fingers, _, _, _ in layout.LOWER:
         placed.update(fingers)
+    placed.update(name for name, _, _, _, _ in layout.PAIR)
     assert placed == {name: item[3] for name, item in layout.DEVICES.items()}
 
 
@@ -99,6 +99,15 @@ def test_pfet_row_uses_one_unit(layout):
         for name in filter(None, fingers):
             _, width, length, count = layout.DEVICES[name][:4]
             assert (width / count, length) == (layout.PFET_FINGER, 4)
+
+
+def test_pair_is_drawn_whole(layout):
+    for name, _, _, strips, slots in layout.PAIR:
+        _, width, _, fingers, drain, _, source = layout.DEVICES[name]
+        print(f"{name}: one finger of {width} um between {strips[0]} and {strips[1]}")
+        assert fingers == 1
+        assert sorted(strips) == sorted([drain, source])
+        assert set(slots) == set(strips)
 
 
 def test_resistor_matches_the_schematic(layout):
