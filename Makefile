@@ -19,7 +19,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds antenna picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds antenna trim-cell trim-check picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift supplies model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -176,6 +176,10 @@ crossings: deps gds model-osdi
 # f0 at the typical code over temperature and supply at tt
 drift: deps gds model-osdi
 	$(call record,drift,$(CONFIG) ac --corner tt --samples 0 --at temp=-40$(comma)27$(comma)85 --at vdd=1.62$(comma)1.8$(comma)1.98,drift,doc/records/drift.rst)
+
+# each op-amp's supply at rest at tt, on the loop extracted with wire resistance
+supplies: deps gds
+	$(call record,supplies,records/novif_loop_rc.toml supplies --corner tt,supplies,doc/records/supplies.rst)
 
 # pole Q against the op-amps' unity-gain frequency from the model at tt, with two transistor anchors
 record: plotdeps gds model-osdi

@@ -1,7 +1,7 @@
 NOVIF resonator loop alone, at rest
 * The loop fed as in loop_ac.sp, with no input. novif.supplies finds the supply nodes of each op-amp
-* in the extraction and puts its probes and the transient in place of the marked line.
-.include ../cells/novif_loop.spice
+* in the extraction, runs the deck with that netlist and puts its probes and the transient in place of
+* the marked line.
 .include typical.inc
 .include code.inc
 

@@ -114,3 +114,37 @@ At code 0, A3's own loop kept 48.2 degrees at ff_high_cold, 48.0 at fs_high_cold
 5. The poly in parallel with an nfet (gate on en) and an lvt pfet (gate on enb). At 4.8 um of poly with devices of 1.1 um and 1.8 um, pm_a3 was 57.6, 59.4 and 53.4 degrees with pm_loop at 52.2. With 5.1 um, 1.1 um and 2.55 um it was 61.4, 68.4 and 63.9 with pm_loop at 51.0, but pm_a3 at tt fell from 62.5 to 55.4, because the pfet is nearly off at 1.8 V and the longer poly raises Rz there. With 5.4 um, 1.4 um and 2.7 um pm_a3 at tt was 56.2. With 4.65 um, 1.15 um and 1.9 um pm_a3 was 62.5, 64.9 and 58.3, with 60.6 at tt and pm_loop at 50.7.
 
 The poly is now 4.7 um long, beside an nfet of 1.15 um and an lvt pfet of 2 um, both 0.5 um long.
+
+Wide supply track on the gate pads of the enable switch
+-------------------------------------------------------
+
+The output stage's rows were given 1.2 um met2 tracks for vdd, the driver's source and out. With vdd in the top slot, its track reached 0.35 um above the diffusion and ran over the met2 pad that lifts the enable switch's gate bar to its enb column, and LVS found vdd and enb shorted. vdd now takes the second slot and every wide track stays inside the diffusion.
+
+Antenna violations left on metal1 after the diodes
+--------------------------------------------------
+
+With a diode at the foot of each inverted-bit bus, Magic's antennacheck still found t0b at 464 and t3b at 402 against 400 on metal1. The tie gates met their buses on long metal1 strips, and in manufacture those strips reach the gate before metal2 joins them to the diode. The tie gates now rise to metal3 at the device and run to their buses on metal3, which joins them to the diode at the same step, and the loop has no violation. The first diodes, 1 um on a side in two staggered rows, also broke nsdm spacing (0.35 um against 0.38), and they are now 0.7 um on a side.
+
+Notch between two vss stubs in the channel
+------------------------------------------
+
+The legs' ring return and A2's vss stub landed 0.7 um apart in the channel under the op-amps. The track check took two stubs of one net as harmless, but both DRC decks flagged the 0.25 um gap between them (met3.2) and, once filled, the two vias on one track (via2.2). Stubs of one net that run side by side are now joined by a fill, with one via for both, and the return moved to the ring's other corner.
+
+Corner gap in the ptap ring
+---------------------------
+
+The side strips of a ptap ring centre their contacts, so for some ring heights their metal1 ended 0.1 um short of the top and bottom strips, under met1.2 (first seen on a 49.2 um ring in the bias). The side strips' metal1 now runs into the corners.
+
+Drawn bias current 8% below its schematic
+-----------------------------------------
+
+The first drawing of the bias placed xwide (20 um, one finger in the schematic) as four 5 um fingers in common centroid with the 5 um reference device. LVS merges parallel fingers, but the models treat a 5 um finger differently from a 20 um one, and the extracted bias gave 9.18 uA at tt against 9.99 on its schematic (startup bench on the extracted bias, 6.49 against 7.31 uA at ss_cold). xwide is now one 20 um finger beside the reference device, and the extraction gives 9.986 uA at tt, within 0.05% of the schematic at every corner.
+
+Latch-up and implant spacing in the new blocks
+----------------------------------------------
+
+Three rules failed on the first drawings of the bias, the reference and the buffer, and each was mended in its script:
+
+- LU.2 and LU.3 (Magic): narrow nfets of the reference's timer had no tap within 15 um, and the bias's 20 um pfet fingers had an n tap only below them. Each narrow row now sits between rows with taps, and the bias pfets have a second n tap above their gate tracks.
+- psdm.1 (KLayout, 0.38 um): the implants of a row tap and of the ring came within 0.34 and 0.09 um. The tap was moved in the bias, and the gap is filled with psdm in the buffer.
+- capm.11 (Magic, 1.34 um): the bottom plate of the reference's 20 pF MIM came within 1.0 um of the 10 pF MIM's plate. The gap between them is now 4 um.

@@ -720,8 +720,10 @@ def loop(layout):
             low, high = columns.extents[port]
             canvas.label("met3", dx + centre(port), y_amp + (low + high) / 2, net)
 
-    # Route the channel under the op-amps
-    route(canvas, pins, row_top, y_amp + columns.bottom, CHANNEL, LOOP_PORTS + ["s1", "s2", "s3"])
+    # Route the channel under the op-amps, with the supplies labelled on their rails alone, where the level
+    # above will feed them
+    labels = [net for net in LOOP_PORTS + ["s1", "s2", "s3"] if net not in RAILS]
+    route(canvas, pins, row_top, y_amp + columns.bottom, CHANNEL, labels)
 
     # Run the enable tracks over the op-amps, and the supply rails on met4 above them
     y_top = y_amp + columns.top

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130 import LABELS, MOS_KINDS, PITCH, Canvas, mim, mos, ptap_ring, resistor, snap  # noqa: E402
+from sky130 import MOS_KINDS, Canvas, mim, mos, orient, ptap_ring, resistor, snap  # noqa: E402
 
 # Devices: name, kind, total W, L, nf, drain, gate, source, body
 DEVICES = {
@@ -122,30 +122,6 @@ class Columns:
                 y = high - 0.5 if high == top else low + 0.5
                 self.canvas.label("met3", (left + right) / 2, y, net)
             self.extents[net] = (low, high)
-
-
-def orient(fingers, devices):
-    """Order the terminals of a row of fingers so that neighbours share a diffusion.
-
-    Each finger names a device of the table, or None for a dummy. A dummy takes the net of
-    the diffusion beside it on its source, drain and gate, so it is off and LVS drops it.
-    """
-    first = devices[next(name for name in fingers if name)]
-    for start in (first[6], first[4]):
-        gates, sd = [], [start]
-        for name in fingers:
-            if name is None:
-                gates.append(sd[-1])
-                sd.append(sd[-1])
-                continue
-            drain, gate, source = devices[name][4:7]
-            if sd[-1] not in (drain, source):
-                break
-            gates.append(gate)
-            sd.append(source if sd[-1] == drain else drain)
-        else:
-            return gates, sd
-    raise ValueError(f"no shared diffusion order for {fingers}")
 
 
 def fingers(name, count=None):

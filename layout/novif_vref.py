@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from sky130 import SD, Canvas, mim, mos, ptap_ring, resistor
+from sky130 import SD, Canvas, mim, mos, orient, ptap_ring, resistor
 
 # Devices (name: device, total W, L, fingers, drain, gate, source, body)
 DEVICES = {
@@ -88,29 +88,6 @@ RING = 0.8
 MARGIN = 2.0
 
 
-def orient(fingers):
-    """Order the terminals of a row of fingers so that neighbours share a diffusion.
-
-    A dummy takes the net of the diffusion beside it on its gate, source and drain, so that LVS drops it.
-    """
-    first = DEVICES[next(name for name in fingers if name)]
-    for start in (first[6], first[4]):
-        gates, sd = [], [start]
-        for name in fingers:
-            if name is None:
-                gates.append(sd[-1])
-                sd.append(sd[-1])
-                continue
-            drain, gate, source = DEVICES[name][4:7]
-            if sd[-1] not in (drain, source):
-                break
-            gates.append(gate)
-            sd.append(source if sd[-1] == drain else drain)
-        else:
-            return gates, sd
-    raise ValueError(f"no shared diffusion order for {fingers}")
-
-
 def block_width(block):
     if not block:
         return 0.0
@@ -170,7 +147,7 @@ def place_devices(canvas, left, right, x_left, x_right, y):
                 continue
             device, total, length, count, *_, body = DEVICES[next(name for name in block if name)]
             width = total / count
-            gates, sd = orient(block)
+            gates, sd = orient(block, DEVICES)
             tracks = {net: slot for slot, net in enumerate(dict.fromkeys(sd))}
             gate_tracks = {net: slot for slot, net in enumerate(dict.fromkeys(gates))}
             narrow = width < 0.9

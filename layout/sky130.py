@@ -241,6 +241,31 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, s
     return ports, (x, bottom, x_end, top)
 
 
+def orient(fingers, devices):
+    """Order the terminals of a row of fingers so that neighbours share a diffusion.
+
+    devices maps each device to (kind, W, L, nf, drain, gate, source, ...). Each finger names a device,
+    or None for a dummy, which takes the net of the diffusion beside it on its source, drain and gate,
+    so that it is off and LVS drops it.
+    """
+    first = devices[next(name for name in fingers if name)]
+    for start in (first[6], first[4]):
+        gates, sd = [], [start]
+        for name in fingers:
+            if name is None:
+                gates.append(sd[-1])
+                sd.append(sd[-1])
+                continue
+            drain, gate, source = devices[name][4:7]
+            if sd[-1] not in (drain, source):
+                break
+            gates.append(gate)
+            sd.append(source if sd[-1] == drain else drain)
+        else:
+            return gates, sd
+    raise ValueError(f"no shared diffusion order for {fingers}")
+
+
 def resistor(canvas, x, y, w, l):
     """Draw a vertical res_high_po from (x, y), the lower left corner of its poly, and return its ends."""
     end = 2.08

@@ -172,11 +172,21 @@ def cells(folder):
     return found
 
 
+# the IP's blocks, which the top-level schematic joins
+BLOCKS = ("novif_loop", "novif_bias", "novif_vref", "novif_buf")
+
+
 def netlist(folder):
-    """The netlist of a bench run: the extracted loop, or the schematics of the cells it ran."""
+    """The netlist of a bench run: the extracted blocks, the extracted loop, or the cells it ran."""
     found = cells(folder)
+    blocks = [name for name in BLOCKS if name in found]
+    if found.get("novif_loop") and all(found[name] for name in blocks):
+        return "extracted blocks"
     if found.get("novif_loop"):
         return "extracted loop"
+    extracted = [name for name, drawn in found.items() if drawn]
+    if extracted:
+        return f"extracted ({', '.join(extracted)})"
     return f"schematic ({', '.join(found)})"
 
 
@@ -260,6 +270,8 @@ def mismatch_record(path):
     simulated = re.search(r"The run simulated (.*?)\.(?:\s|$)", body, re.S)
     if not simulated:
         raise MeasureError(f"{path}: no sentence naming the netlists")
+    if "every drawn block" in simulated[1]:
+        return corner, made[1], made[2], ranges, "extracted blocks"
     extracted = "extracted from its layout" in simulated[1]
     return corner, made[1], made[2], ranges, "extracted loop" if extracted else "schematic"
 
@@ -562,11 +574,13 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "The margin is the smallest distance to a limit over the corners, in the row's unit, "
         "with the corner where it falls.",
         "",
-        "An extracted loop is the filter with the resonator loop (its op-amps and trim banks) extracted from "
-        "its layout, and the bias block, the reference and the enable and trim buffers on their schematics. "
+        "Extracted blocks are the filter with every drawn block extracted from its layout (the resonator "
+        "loop with its op-amps and trim banks, the bias block, the reference and the enable and trim "
+        "buffers), joined by the top level's schematic. An extracted loop has only the resonator loop "
+        "extracted, with the other blocks on their schematics. "
         f"{schematic_note(rows, status, labels)}"
-        "A schematic row runs the named cell alone. The model row compares the Verilog-A model with the "
-        "extracted loop.",
+        "An extracted or schematic row with a cell named runs that cell alone. The model row compares the "
+        "Verilog-A model with the extracted blocks.",
         "",
         *characteristics(rows, values, status, labels),
         "",

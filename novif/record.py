@@ -58,6 +58,14 @@ INTRO = {
         "excursion of out from its level before the change, and what is left of it from 5 us after the "
         "change on.",
     ),
+    "supplies": (
+        "Supply of each op-amp",
+        "The resonator loop alone, extracted with the resistance of its wiring as well as its capacitance "
+        "(records/novif_loop_rc.toml), rests at the typical code with vdd and vss applied at the loop's "
+        "rail labels. Each op-amp's supply is read at the extracted nodes where its output stage meets the "
+        "rails: vdd at the enable switch's supply strips (the lowest of them) and vss at the output sinks' "
+        "source strips (the highest). The three op-amps must agree within 10 mV.",
+    ),
     "drift": (
         "Centre frequency over temperature and supply",
         "The AC bench runs at tt at the typical code, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V. "
@@ -93,13 +101,16 @@ def parse(lines):
 
 def describe(netlist):
     """signoff's note on the netlists, as a sentence."""
+    if netlist == "Configured netlists":
+        return ("The run simulated every drawn block extracted from its layout: the resonator loop with its "
+                "op-amps and trim banks, the bias, the reference and the buffers.")
     found = re.match(r"Schematic of (.*)", netlist)
     if not found:
         raise SystemExit(f"record: no netlist note in the log ({netlist!r})")
     if "novif_loop" in found[1].split(", "):
         return f"The run simulated {found[1]} on their schematics."
-    return (f"The run simulated {found[1]} on their schematics, and the resonator loop, with its "
-            f"op-amps and trim banks, extracted from its layout.")
+    return (f"The run simulated {found[1]} on their schematics, and the other blocks extracted from "
+            f"their layouts.")
 
 
 def table(entries):
