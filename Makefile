@@ -105,9 +105,12 @@ trim-check:
 	$(PYTHON) cells/novif_trim.py build/novif_trim.spice
 	diff -u cells/novif_trim.spice build/novif_trim.spice
 
-# extracted loop at build/extracted/novif_loop.spice, the netlist that every bench simulates
+# each drawn block extracted to build/extracted/{block}.spice, the netlists that the benches simulate
 extract: gds
 	signoff extract signoff/novif_loop.toml novif_loop
+	signoff extract signoff/novif_loop.toml novif_buf
+	signoff extract signoff/novif_bias.toml novif_bias
+	signoff extract signoff/novif_vref.toml novif_vref
 
 # the drawn loop and its sign-off: DRC, LVS, extraction and Q on the extracted loop
 core: deps gds

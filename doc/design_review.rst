@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and arithmetic on small linear models, and the plan was changed where a finding showed a fault. This table carries each finding forward with the test or run that now covers it. A run named ``signoff run`` is ``signoff run signoff/novif.toml``, which ``make test`` and CI run, and since the loop is drawn its figures come from the extracted loop with the bias block and the reference on their schematics.
+The plan was reviewed before any design work, by reading and arithmetic on small linear models, and the plan was changed where a finding showed a fault. This table carries each finding forward with the test or run that now covers it. A run named ``signoff run`` is ``signoff run signoff/novif.toml``, which ``make test`` and CI run, and the figures of each table come from the netlists of its time: the extracted loop with the bias block and the reference on their schematics, until the last section, where every block is drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ After the specification was signed off at three corners, the design was read as 
      - Margins are read above 20 MHz, twice the highest f0 of any code at a locked corner (about 9.8 MHz at ff_cold, code 0), and the bench prints each crossing's frequency and count.
      - stb at five corners in ``signoff run``.
 
-The other findings of these readings belong to the work that draws every block and the whole IP, and to the views that a user integrates, and are open: L1 (supply rails), L2 (antennas), L3 (fill), L4 (vcm as a quiet net), L5 (guard rings), L6 (matched resistor pairs about the array's centre), L7 (one short layout script per block), U5 (plain ngspice decks), U6 (the model with the IP's pins), U7 (datasheet in min, typ and max), U9 (the buffer in its own file and a check of the generated bank), Q3 (every row on the extraction of the whole IP) and Q5 (the tuning mode's attenuator).
+The findings of these readings on the drawn blocks (L1, L2, L5, L6, L7 and U9) are carried forward under "Every block drawn" below. The others belong to the work that draws the whole IP and to the views that a user integrates, and are open: L3 (fill), L4 (vcm as a quiet net at the top level), L5 for the rings of the whole IP returned apart, U5 (plain ngspice decks), U6 (the model with the IP's pins), U7 (datasheet in min, typ and max), Q3 (every row on the extraction of the whole IP) and Q5 (the tuning mode's attenuator).
 
 Review of the range bit and the Rz network
 ------------------------------------------
@@ -344,3 +344,49 @@ The range bit with its trim search, and the Rz network that mends A3's margin, w
      - ``test_search_compares_the_twins_of_both_counts`` in ``tests/test_measure.py``, which fails on the earlier search.
 
 Checked and found sound by the reviewer (stb on the extracted loop at code 0 and 63): ff at 1.62 V and -40 C with res and cap high gives 61.75 degrees for A3 and 63.74 for the integrator-inverter loop; fs at 1.98 V and -40 C 60.86 and 60.66; sf at 1.98 V and -40 C 74.13 and 62.21; sf at 1.98 V and 85 C with res and cap low 69.45 and 52.59; the tone at tt keeps THD at 0.344%; 30 mismatch samples of the ac bench at fs, 1.62 V, -40 C give Q from 12.25 to 13.60. The reviewer did not run trim or wake at those corners, the 800 mVpp record, the power-down current, or the old Rz at the same corners and seeds.
+
+Every block drawn
+-----------------
+
+Every block is now drawn by its own script on the kit module ``layout/sky130.py``, and every row of ``signoff run`` runs on the extracted loop, bias, reference and buffers; only the op-amp benches that run it alone (opamp, and the model's fit) take its schematic. Figures are from the ``signoff run`` of each configuration at commit e6f6771 and from the records named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - L1
+     - vdd and vss reached the three op-amps on single 0.4 um metal2 tracks with one via2 each, and the output stage's 1.2 mA ran in 0.26 um metal2.
+     - serious
+     - Each op-amp carries vdd and vss on 4 um metal3 columns, and the loop joins them to 5 um metal4 rails above the op-amp row with via3 arrays into every column. The output stage's rows leave on 0.8 um (sinks) and 1.2 um (driver and enable switch) metal2 tracks with a via on every strip.
+     - ``make supplies`` (``doc/records/supplies.rst``): each op-amp's vdd and vss at rest at tt on the loop extracted with wire resistance, vdd 1.7883, 1.7904 and 1.7909 V and vss 8.8, 7.2 and 6.5 mV at A1, A3 and A2 (within 2.6 and 2.3 mV of each other, against 10 mV). DRC and LVS of ``signoff/novif_loop.toml``.
+   * - L2
+     - 13 antenna violations on the tie gates of the inverted trim bits (16 on the redrawn loop, on t0b to t5b, up to a metal2 ratio of 1762 against 400).
+     - serious
+     - A 0.7 um diode on each inverted-bit bus at both sides of the array (12, in ``cells/novif_loop.spice`` too), and the tie gates taken to their buses on metal3.
+     - ``make antenna`` in ``make test``: Magic's antennacheck on the flat GDS of every drawn block, failing on any violation; none now. ``test_every_inverted_bus_has_its_diodes`` in ``tests/test_layout_loop.py``; ``tests/test_antenna.py`` for the report reader; the pending row ``antenna`` says that this check stands in for signoff.
+   * - L5
+     - No guard ring anywhere, and the taps and shield lanes returned on one vss bus that carries the load dummies' signal current.
+     - serious
+     - A ptap ring around each op-amp, each switch column and the R_3 legs' switches, each switch ring returned on a metal3 stub of its own apart from the shield lanes; the bias, the reference and the buffer each inside a ring. The rings of the whole IP are for the top level.
+     - DRC and LVS of ``signoff/novif_loop.toml``, ``signoff/novif_bias.toml`` and ``signoff/novif_vref.toml``; the rows of ``signoff run`` on the extracted blocks.
+   * - L6
+     - The resistor array was not common-centroid for its matched pairs.
+     - minor
+     - R_O1 and R_O2 at slots 5 and 19, R_a and R_f at 8 and 16, each pair about the centre at 12.
+     - ``test_matched_pairs_sit_about_the_centre`` in ``tests/test_layout_loop.py``; LVS; q_mismatch in ``signoff run``.
+   * - L7
+     - One 1191-line layout script held the primitives, two routers, a schematic reader, the op-amp and the loop.
+     - minor
+     - ``layout/sky130.py`` (305 lines) holds the kit's layers and primitives; one script per block: novif_opamp (296), novif_loop (764), novif_bias (276), novif_vref (269), novif_buf (118), each from explicit device and track tables, with no router or schematic reader.
+     - The drawn configurations; ``tests/test_layout_loop.py`` and ``tests/test_layout_bias.py`` hold each table against its schematic.
+   * - U9
+     - The enable buffer was typed out again in ``cells/novif.spice``, and the generated ``cells/novif_trim.spice`` had no make target or check.
+     - minor
+     - ``cells/novif_buf.spice`` holds the buffer, and ``cells/novif.spice`` takes it for enable and the six trim bits; ``make trim-cell`` writes the trim cell.
+     - ``make trim-check`` in ``make test``, which fails when the committed cell differs from what its generator writes; LVS of novif_buf in ``signoff/novif_loop.toml``.
+

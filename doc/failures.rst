@@ -148,3 +148,13 @@ Three rules failed on the first drawings of the bias, the reference and the buff
 - LU.2 and LU.3 (Magic): narrow nfets of the reference's timer had no tap within 15 um, and the bias's 20 um pfet fingers had an n tap only below them. Each narrow row now sits between rows with taps, and the bias pfets have a second n tap above their gate tracks.
 - psdm.1 (KLayout, 0.38 um): the implants of a row tap and of the ring came within 0.34 and 0.09 um. The tap was moved in the bias, and the gap is filled with psdm in the buffer.
 - capm.11 (Magic, 1.34 um): the bottom plate of the reference's 20 pF MIM came within 1.0 um of the 10 pF MIM's plate. The gap between them is now 4 um.
+
+Model fit on the extracted op-amp
+---------------------------------
+
+With the op-amp's own extraction given to the benches that run it alone, the model's fit of the op-amp ran on the drawn op-amp, and model_q read -9.99% at ss_hot against its limit of -10 to 10 (one ``signoff run signoff/novif.toml`` on the working tree of that drawing, not committed). Under the planted rz_shorted fault the fit then returned an infinite figure, so the fault check ended in an error instead of catching the fault. The cause was not isolated. The op-amp alone (the opamp bench, and the model's fit) takes its schematic again, and the op-amp inside the loop stays drawn and extracted for every row.
+
+Supply ports on the channel
+---------------------------
+
+The first rc extraction of the redrawn loop gave vss 40.0 to 43.5 mV at the three op-amps' output sinks at rest at tt, with vdd at 1.7884 to 1.7910 V (the supplies bench on the loop extracted with wire resistance, before the fix, not recorded). The vss and vdd labels sat on the channel tracks under the op-amps as well as on the met4 rails, so the extraction could take the channel as each supply's port, and the sinks' current reached it through the columns and the channel's tracks instead of the rails. The supplies are now labelled on their rails alone, where the top level will feed them, and the record gives vss 6.5 to 8.8 mV at the sinks.

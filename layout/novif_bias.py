@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
-from sky130 import SD, Canvas, mos, ptap_ring, resistor, tap  # noqa: E402
+from sky130 import SD, Canvas, mos, orient, ptap_ring, resistor, tap  # noqa: E402
 
 PORTS = ["vdd", "vss", "en", "enb", "ib1", "ib2", "ib3", "ib4"]
 
@@ -92,24 +92,6 @@ PFET_Y = LOWER_TOP + 9.0
 SIZE = (81.0, 49.3)
 
 
-def chain(fingers, start):
-    """Give every finger its gate and every strip its net, so that neighbours share a strip.
-
-    A dummy takes the net of the strip beside it on its gate, source and drain.
-    """
-    gates, sd = [], [start]
-    for name in fingers:
-        if name is None:
-            gates.append(sd[-1])
-            sd.append(sd[-1])
-            continue
-        drain, gate, source = DEVICES[name][4:7]
-        assert sd[-1] in (drain, source), (name, sd)
-        gates.append(gate)
-        sd.append(source if sd[-1] == drain else drain)
-    return gates, sd
-
-
 def centre(rect):
     return (rect[1] + rect[3]) / 2
 
@@ -152,7 +134,7 @@ def bias(layout):
     x = PFET_X
     strips = []
     for start, fingers in PFET_ROW:
-        gates, sd = chain(fingers, start)
+        gates, sd = orient(fingers, DEVICES, start)
         device, total, l, count = DEVICES[fingers[0] or fingers[1]][:4]
         assert total / count == PFET_FINGER
         mos(canvas, x, PFET_Y, device, PFET_FINGER, l, gates, sd, PFET_SLOTS, PFET_GATES)
@@ -240,7 +222,7 @@ def bias(layout):
     # Place the lower row
     ports = []
     for x, fingers, start, slots, _ in LOWER:
-        gates, sd = chain(fingers, start)
+        gates, sd = orient(fingers, DEVICES, start)
         device, total, l, count = DEVICES[fingers[0]][:4]
         w = total / count
         ports.append(mos(canvas, x, LOWER_TOP - w, device, w, l, gates, sd, slots, LOWER_GATES)[0])

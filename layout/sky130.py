@@ -241,15 +241,16 @@ def mos(canvas, x, y, device, w, l, gates, sd, tracks, gate_tracks, body=None, s
     return ports, (x, bottom, x_end, top)
 
 
-def orient(fingers, devices):
+def orient(fingers, devices, start=None):
     """Order the terminals of a row of fingers so that neighbours share a diffusion.
 
     devices maps each device to (kind, W, L, nf, drain, gate, source, ...). Each finger names a device,
     or None for a dummy, which takes the net of the diffusion beside it on its source, drain and gate,
-    so that it is off and LVS drops it.
+    so that it is off and LVS drops it. The row starts on start where it is given, else on the first
+    device's source or, failing that, its drain.
     """
     first = devices[next(name for name in fingers if name)]
-    for start in (first[6], first[4]):
+    for start in (start,) if start else (first[6], first[4]):
         gates, sd = [], [start]
         for name in fingers:
             if name is None:

@@ -595,8 +595,8 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "## Op-amp model",
         "",
         "The model bench fits the op-amp of the Verilog-A biquad to "
-        f"{opamp_netlist(models)} at each corner, and compares the model's Q with the {models['tt']['netlist']}'s "
-        "at the code that the model trims to. The compensation was planned with the zero, the second pole and "
+        f"{opamp_netlist(models)} at each corner, and compares the model's Q with that of the "
+        f"{models['tt']['netlist']} at the code that the model trims to. The compensation was planned with the zero, the second pole and "
         f"the pole of Rz near {GBW_AIMS['zero_gbw']}, {GBW_AIMS['p2_gbw']} and {GBW_AIMS['rz_gbw']} times the GBW. "
         "Where the fit finds the two poles as a complex pair (its Q above 0.5), both rows give the pair's "
         "frequency. The summing-node capacitances are those of s1, s2 and s3 to AC ground (switches, op-amp "

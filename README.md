@@ -22,39 +22,41 @@ NOVIF is the 5 MHz intermediate-frequency channel filter of a duty-cycled low-IF
 
 A1 is the lossy inverting integrator and gives the bandpass output. A2 sums at its non-inverting input and closes the resonator through R_O1. A3 inverts lp and drives only C2. C1 and C2 are identical banks of 5 um MIM units with their switches on the summing-node side: 38 fixed units, trim4 to trim0 of 16 to 1 units, and trim5, a range bit of 16 units, so each bank spans 38 to 85 units in steps of one unit. The plate of a bit that is switched off is tied to the top of its own bank by a small device on the inverted bit, so no plate floats. A1 and A2 each drive a third and fourth bank on the same code, so that every op-amp sees the same load as A3.
 
-R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so four legs switched by bits 5 to 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. NOVIF has no digital logic, because enable and trim are buffered by transistor-level inverters in the schematic, so there is no RTL, no logic flow and no logic bench.
+R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and the op-amp inputs add on s1 and s2 (1/beta3 = 1/beta1 + 1/beta2), which keeps the compensation balanced. That capacitance grows with the code, so four legs switched by bits 5 to 2 add conductance beside R_3. R_3 and its legs return to r3n, which a 10 pF MIM (C_3) holds at AC ground, so no DC current is drawn from vcm even when A3 is off. Each op-amp copies its currents from its own 40 uA output of the bias block, and every device in that copy is built from one matched unit, because Q follows the match of the three op-amps' unity-gain frequencies. Every resistor is res_high_po and every designed capacitor is cap_mim_m3_1. NOVIF has no digital logic, because enable and trim are buffered by transistor-level inverters, one drawn cell (novif_buf) for each, so there is no RTL, no logic flow and no logic bench.
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit 65266a5, the run that the datasheet is written from, and CI's run of the same command at commit 0b314c1 gave the same figures (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the extracted resonator loop (`build/extracted/novif_loop.spice` from `make extract`, the drawn loop) with the bias block, the reference and the enable and trim buffers on their schematics. signoff reports each row as "met on the schematic" for that reason, because novif_bias and novif_vref have no layout. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Both configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit e6f6771, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the drawn blocks on their extractions: the resonator loop with its three op-amps and four banks, the bias block, the reference and the seven buffers, each extracted from its layout (`make extract` writes them to `build/extracted/`) and joined by the schematic `cells/novif.spice`. signoff marks those rows "configured" in its values, for the extracted blocks. The bank rows run one schematic bank alone, and the model row compares the model with the extracted blocks but fits its op-amp to the op-amp's schematic, so signoff reports those four rows as "met on the schematic" (see the failure record for the fit on the drawn op-amp). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Every configuration ends `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Trim code (units above the fixed part) | | 33 (17) | 5 (5) | 52 (36) | 2 (2) | 57 (41) |
-| f0 before trim, at code 34 (MHz) | | 4.947 | 3.909 | 6.466 | 3.674 | 6.892 |
-| f0 after trim (MHz) | 4.85 to 5.15 | 5.031 | 4.972 | 4.999 | 4.993 | 5.010 |
-| f0 error before / after trim (%) | | -1.05 / +0.61 | -21.8 / -0.56 | +29.3 / -0.01 | -26.5 / -0.14 | +37.8 / +0.20 |
-| Q after trim | 11.5 to 17 | 13.92 | 13.50 | 14.78 | 13.58 | 14.70 |
-| Q at typical | 13 to 15 | 14.01 | | | | |
-| Q over 30 mismatch samples | 11.5 to 17 | 13.29 to 14.60 | | | | |
-| Gain of the 5 MHz tone (dB) | 21.9 to 23.9 | 22.44 | | | | |
-| Gain after trim and wake-up (dB) | 19.5 to 25 | 22.61 | 22.47 | 23.19 | 22.75 | 23.10 |
-| Wake-up to within 1 dB, worst of four tone phases (us) | at most 10 | 2.8 | 3.0 | 3.2 | 3.2 | 2.8 |
+| f0 before trim, at code 34 (MHz) | | 4.947 | 3.908 | 6.465 | 3.674 | 6.891 |
+| f0 after trim (MHz) | 4.85 to 5.15 | 5.030 | 4.970 | 4.999 | 4.992 | 5.010 |
+| f0 error before / after trim (%) | | -1.07 / +0.59 | -21.8 / -0.59 | +29.3 / -0.01 | -26.5 / -0.17 | +37.8 / +0.20 |
+| Q after trim | 11.5 to 17 | 14.03 | 13.62 | 14.86 | 13.71 | 14.76 |
+| Q at typical | 13 to 15 | 14.11 | | | | |
+| Q over 30 mismatch samples | 11.5 to 17 | 13.53 to 14.73 | | | | |
+| Gain of the 5 MHz tone (dB) | 21.9 to 23.9 | 22.47 | | | | |
+| Gain after trim and wake-up (dB) | 19.5 to 25 | 22.69 | 22.49 | 23.21 | 22.79 | 23.12 |
+| Wake-up to within 1 dB, worst of four tone phases (us) | at most 10 | 2.8 | 3.2 | 3.2 | 3.2 | 3.0 |
 | Bias current after a 0 V ramp (uA) | at least 4 | 9.99 | 7.31 | 13.46 | 9.26 | 10.87 |
-| Phase margin, A1 (deg) | at least 55 | 85.7 | 91.8 | 79.6 | 88.2 | 83.6 |
-| Phase margin, A3 own loop, code 0 (deg) | at least 55 | 62.7 | 71.2 | 72.5 | 62.3 | 66.4 |
-| Phase margin, integrator-inverter loop, code 63 (deg) | at least 45 | 58.0 | 62.2 | 48.6 | 61.1 | 54.2 |
-| Phase margin, follower (deg) | at least 55 | 88.2 | 88.4 | 88.0 | 88.6 | 87.8 |
+| Phase margin, A1 (deg) | at least 55 | 85.6 | 91.8 | 79.6 | 88.2 | 83.6 |
+| Phase margin, A3 own loop, code 0 (deg) | at least 55 | 63.1 | 72.0 | 72.6 | 62.8 | 66.8 |
+| Phase margin, integrator-inverter loop, code 63 (deg) | at least 45 | 58.0 | 62.2 | 48.6 | 61.1 | 54.3 |
+| Phase margin, follower (deg) | at least 55 | 87.7 | 87.9 | 87.5 | 88.1 | 87.1 |
 | Supply current (mA) | at most 7 | 4.55 | | | | |
-| Power-down current (uA) | at most 2 | | | 1.15 | | |
-| Input-referred noise at 5 MHz (nV/rtHz) | at most 40 | 39.06 | | | | |
-| THD at 400 mVpp (%, stretch) | below 1 | 0.34 | | | | |
+| Power-down current (uA) | at most 2 | | | 1.37 | | |
+| Input-referred noise at 5 MHz (nV/rtHz) | at most 40 | 39.07 | | | | |
+| THD at 400 mVpp (%, stretch) | below 1 | 0.35 | | | | |
 | Trim span (%), schematic bank | at least 25 | 38.21 | 38.21 | 38.21 | 38.21 | 38.21 |
 | Largest trim step (%), schematic bank | at most 1.7 | 1.626 | 1.626 | 1.626 | 1.626 | 1.626 |
 | Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | | | |
-| Model Q against the extracted loop at the code that the model trims to (%) | -10 to 10 | -6.61 | -6.59 | -5.85 | -7.29 | -5.34 |
+| Model Q against the extracted blocks at the code that the model trims to (%) | -10 to 10 | -5.41 | -5.22 | -4.67 | -5.76 | -4.21 |
 
-At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0` at commit 0b314c1, extracted loop). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest (stb in CI's `signoff run signoff/novif.toml` at commit 0b314c1). Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.35 to 0.69 MHz over the five corners (stb in `signoff run signoff/novif.toml` at commit 2e8e188, in CI), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+Against the run before every block was drawn (commit 65266a5, the loop extracted and the bias, reference and buffers on their schematics), Q at typical rose from 14.01 to 14.11, Q after trim by 0.06 to 0.13 at each corner, and the model's error moved from -7.29 to -5.76% at its worst corner (ss_hot), the model reading low by less. The redrawn loop's s1 and s2 carry 21 and 13 fF more extracted wiring, which lifts Q against the balance that R_3 holds (the loop alone rises by 0.2 to 0.4, in Drawn blocks below); how much of the rise the drawn bias and reference add was not run apart. The power-down current rose from 1.15 to 1.37 uA at ff_hot, still within 2 uA; which of the newly extracted junctions adds it was not isolated. Noise moved from 39.06 to 39.07 nV/rtHz and the margins by at most 0.8 degrees.
+
+At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0` at commit 0b314c1, extracted loop). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest (stb in `signoff run signoff/novif.toml` at commit e6f6771, extracted blocks). Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.33 to 0.65 MHz over the five corners (stb in the same run), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Drift over temperature
 
@@ -75,6 +77,7 @@ Longer runs are make targets. Each writes a record under `doc/records/` (or `doc
 | `make mc CORNER=tt`, `ss_cold`, `ff_hot` | `doc/records/mc_tt.rst`, `mc_ss_cold.rst`, `mc_ff_hot.rst` | 30 samples after trim, made before the range bit and the Rz network (at tt f0 4.963 to 5.038 MHz and Q 13.33 to 15.00) |
 | `make tone800` | `doc/records/tone800.rst` | a 5 MHz tone at 783 mVpp output, made before the range bit: THD 0.64%, every trim plate between -0.06 mV and 1.24 V, so no junction is forward-biased |
 | `make ramp` | `doc/records/ramp.rst` | supply ramps of 1 us and 100 us with en high at three corners, made before the range bit: vcm within 1.9 mV and out within 2.6 mV of half the supply |
+| `make supplies` | `doc/records/supplies.rst` | each op-amp's vdd and vss at rest at tt on the loop extracted with wire resistance, the worst node at its enable switch and its output sinks: vdd 1.7883, 1.7904 and 1.7909 V and vss 8.8, 7.2 and 6.5 mV at A1, A3 and A2, within 2.6 mV of each other |
 | `make startup` | `doc/records/startup.rst` | bias current after a 0 V ramp over 30 samples at ss_cold: 6.03 to 7.72 uA (at least 4); the bias block has not changed since |
 
 The records made before the range bit and the Rz network name their own commits and were not rerun for this design, because their runs take longer than the rest together. They hold the design as it was, 44 fixed units and a 5-bit trim.
@@ -105,26 +108,44 @@ The three plots are drawn by `doc/plot.py` from the trim, wake and stb benches o
 
 [The datasheet](doc/datasheet.md) gathers the pins, the corners, every figure of the sign-off run with its netlist and margin, the mismatch records, the op-amp fit of the model and what is still open. `make datasheet` rebuilds it from the last `signoff run signoff/novif.toml`, and runs that first if `build/signoff/novif` holds none.
 
-## Drawn loop
+## Drawn blocks
 
-`layout/novif_loop.py` draws novif_loop with klayout.db from the kit's layers. `make gds` writes `build/gds/novif_loop.gds`, `build/gds/novif_opamp.gds` and their picture, `make picture` copies the picture below into `doc/`, and `make core` then runs `signoff run signoff/novif_loop.toml`, which checks the loop against the kit's KLayout deck and Magic's full rules, matches it in netgen, extracts it with Magic (capacitance only) and simulates the ac bench on it.
+Every block of NOVIF is drawn by one short script under `layout/`, which places its devices from explicit tables and wires them on explicit tracks with klayout.db. The scripts take their layers and device primitives (MOS fingers in lvt and standard, res_high_po segments, cap_mim_m3_1 units, taps, ptap rings and antenna diodes) from `layout/sky130.py`, and nothing else. `make gds` writes each block to `build/gds/` and the picture of the loop, and `make picture` copies the picture below into `doc/`. Each drawn block is signed off in its own configuration, which checks it against the kit's KLayout deck and Magic's full rules, matches it in netgen, extracts it with Magic (capacitance only) and runs its row at the five corners. `make antenna` runs Magic's antennacheck on every drawn block, because signoff does not check antennas on an analog block.
+
+| Block | Script (lines) | Size (um) | Signed off by | Row there |
+|---|---|---|---|---|
+| novif_opamp | `layout/novif_opamp.py` (296) | 140.89 x 195.03 | as three instances inside the loop | |
+| novif_loop (the three op-amps, the four banks, the resistors and the R_3 legs) | `layout/novif_loop.py` (764) | 611.18 x 549.80 | `signoff/novif_loop.toml` | Q at code 34 |
+| novif_bias | `layout/novif_bias.py` (276) | 81.25 x 49.55 | `signoff/novif_bias.toml` | bias current after a 0 V ramp |
+| novif_vref | `layout/novif_vref.py` (269) | 284.52 x 121.10 | `signoff/novif_vref.toml` | the follower's margin, broken at vfo and vcm |
+| novif_buf (the enable buffer and the six trim buffers) | `layout/novif_buf.py` (118) | 4.54 x 6.66 | `signoff/novif_loop.toml`, beside the loop | |
+| kit module | `layout/sky130.py` (305) | | | |
 
 ![The drawn loop](doc/novif_loop.png)
 
-The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode in the middle and a dummy finger at both ends of every row. The four trimmed banks form one array of 5 um MIM units with a ring of dummy units, each bank in four rows of 23 units (85 units and 7 spares). C1 and C2 take the middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take the rows above and below, and every bit's units lie symmetrically about the middle column. The summing-node straps run in their own gaps between rows, and every bit's plate track has a vss lane on both sides, because capacitance from a summing node or a plate to the bank's top lies across C1 or C2 (see the failure record). The 1.41 um resistors are one interleaved array with a dummy at each end, and the R_3 legs are a 0.35 um array with their switches on the s3 side. Every MIM's metal3 bottom plate is on the low-impedance side (C_a and C_f on lp and x3f, C_3 on vss).
+The three op-amps sit in a row at the top in one orientation, A1, A3 and A2 from the left, so that A3 is in the middle. Each op-amp draws its current copies (bias diode, tail, output sink and cascode replica sink) from one 10 um x 2 um unit on a common-centroid grid of finger pairs, with the diode in the middle and a dummy finger at both ends of every row, inside a ptap ring tied to its vss column. Its vdd and vss run on 4 um metal3 columns, and the output stage, which carries 1.2 mA, leaves its rows on 0.8 um (sinks) and 1.2 um (driver and enable switch) metal2 tracks with a via on every strip. Above the op-amps, vss and vdd run on 5 um metal4 rails with via3 arrays into each op-amp's columns; the supplies are labelled on those rails alone. Under them, the channel is an explicit table of metal2 tracks, in which s1, s2, s3 and vcm each run between two vss tracks, and the script checks its tracks, stubs and vias before it draws.
 
-The figures below are from `make gds` and `signoff run signoff/novif_loop.toml` at commit 2e8e188, in CI.
+The four trimmed banks form one array of 5 um MIM units with a ring of dummy units, each bank in four rows of 23 units (85 units and 7 spares). C1 and C2 take the middle rows in the order C1 C2 C2 C1 C2 C1 C1 C2, the load dummies take the rows above and below, and every bit's units lie symmetrically about the middle column. The summing-node straps run in their own gaps between rows, and every bit's plate track has a vss lane on both sides, because capacitance from a summing node or a plate to the bank's top lies across C1 or C2 (see the failure record). Each switch column has a ptap ring returned on a metal3 stub of its own, apart from the shield lanes, and so have the R_3 legs' switches. Each inverted-bit bus carries a 0.7 um diode at both sides of the array (12 in all, `dant*` in `cells/novif_loop.spice`), and the tie gates reach their buses on metal3, so they meet the diode at the same step. The 1.41 um resistors are one interleaved array with a dummy at each end, in which R_O1 and R_O2 sit at slots 5 and 19 and R_a and R_f at 8 and 16, each pair about the centre at 12. The R_3 legs are a 0.35 um array with their switches on the s3 side. Every MIM's metal3 bottom plate is on the low-impedance side (C_a and C_f on lp and x3f, C_3 on vss).
+
+The bias places its reference pair (the 5 um reference device and the 20 um wide device, each one finger as the schematic sizes it) in a shared guard ring, and its matched output pfets (four 20 um fingers for each op-amp's 40 uA and one for the follower's 10 uA) in one common-centroid row with a dummy at each end, with its start-up, its clamps and the 29.5 um res_high_po between two dummies. The reference draws its divider as matched res_high_po segments, its follower's pair and loads in common centroid, its 20 pF and 10 pF MIMs 4 um apart, and the fast-settle switches and timer. The buffer is one drawn cell of two inverters (`cells/novif_buf.spice`), of which `cells/novif.spice` takes seven copies, one for enable and one for each trim bit; it is signed off beside the loop in `signoff/novif_loop.toml`. Each of the bias, the reference and the buffer sits inside a ptap ring.
+
+The figures below are from `make gds` and the `signoff run` of each configuration at commit e6f6771; `make antenna` at the same commit.
 
 | Figure | Value |
 |---|---|
-| Size | 608 um x 559 um (0.340 mm2) |
-| DRC (KLayout deck and Magic's full rules) | no errors |
-| LVS (netgen) | match |
-| Extracted wiring capacitance, all nets (novif_loop.wiring_fF of `signoff run signoff/novif_loop.toml`) | 9.15 pF |
-| Extracted capacitance of s1, s2, s3 (fF), from the same extraction | 224, 193, 137 |
-| Q of the extracted loop alone at code 34, tt / ss_cold / ff_hot / ss_hot / ff_cold (ac bench of `signoff run signoff/novif_loop.toml`: ideal 40 uA bias currents, vcm at mid-rail; limit 11.5 to 17) | 13.79 / 12.72 / 15.69 / 12.89 / 14.93 |
+| DRC (KLayout deck and Magic's full rules), every block | no errors |
+| LVS (netgen) | match: the loop 521 devices and 27 ports, the buffer 4 devices, the bias and the reference |
+| Antenna violations (Magic's antennacheck, flat) | none on any block; 16 on the loop before the diodes, on t0b to t5b, up to a metal2 ratio of 1762 against 400 |
+| Extracted wiring capacitance of the loop, all nets (novif_loop.wiring_fF) | 9.39 pF |
+| Extracted capacitance of s1, s2, s3 (fF), summed over the extracted capacitors on each net | 245, 206, 141 |
+| Q of the extracted loop alone at code 34, tt / ss_cold / ff_hot / ss_hot / ff_cold (limit 11.5 to 17) | 14.04 / 12.90 / 16.10 / 13.08 / 15.28 |
+| Bias current after a 0 V ramp on the extracted bias, tt / ss_cold / ff_hot / ss_hot / ff_cold (uA, at least 4) | 9.99 / 7.31 / 13.46 / 9.26 / 10.87 |
+| Follower's margin on the extracted reference, tt / ss_cold / ff_hot / ss_hot / ff_cold (deg, at least 55) | 87.69 / 87.92 / 87.42 / 88.18 / 87.19 |
+| Each op-amp's supply at rest at tt, on the loop extracted with wire resistance (`make supplies` at commit e6f6771, `doc/records/supplies.rst`; the record's limit is 10 mV of spread) | A1, A3 and A2 at vdd 1.7883, 1.7904 and 1.7909 V (spread 2.6 mV) and vss 8.8, 7.2 and 6.5 mV (spread 2.3 mV), the worst node at each op-amp's enable switch and output sinks |
 
-Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction (104 fF across each Cc in the extraction of the run above). The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing undrawn. The same extracted loop inside the filter, with the real bias block and reference, gives 14.01 at tt at code 34 (q_typ in `signoff run signoff/novif.toml` at the same commit); the constant-gm bias moves the op-amps' current with the resistors, which the fixed 40 uA does not.
+Each configuration carries planted layout faults, each a patch under `tests/faults/` that signoff applies to a copy and rebuilds with `make gds`, and each was caught in the runs above. In `signoff/novif_loop.toml`, rz_strapped (a metal1 strap over Rz in the op-amp) is caught by LVS. In `signoff/novif_bias.toml`, bias_swapped_pair (a finger pair of output 2 wired as output 1, so 60 and 20 uA) is caught by LVS (xout1 W=120 against 80). In `signoff/novif_vref.toml`, vref_decouple_on_filter (the 20 pF MIM's top plate on the filter node instead of vcm) is caught by LVS. In `signoff/novif.toml`, rz_strapped is caught by q_typ (16.47 at tt), conventional_return (R_O1 drawn to x3f) by tone_typ (-53.17 dB) and rz_shorted by model_q (below).
+
+Note that Magic counts metal4 over capm as metal4-metal3 overlap (84 aF/um2) on top of the MIM device, although capm screens it in silicon. The unit top plates are therefore contacted by 0.33 um pads, while Cc, C_a, C_f and C_3 keep full metal4 plates and carry that term in the extraction. The Q row of signoff/novif_loop.toml is judged on the loop alone (benches/loop_ac.sp): its bias currents, reference and trim bits are ideal sources at their nominal levels, so that the row holds nothing outside the loop. The loop's extracted s1 and s2 grew by 21 and 13 fF with the supply rails and the rings (224 and 193 fF at commit 2e8e188), which lifts Q alone by 0.2 to 0.4 against that commit's 13.79 / 12.72 / 15.69 / 12.89 / 14.93. The loop inside the filter, with the drawn bias and reference, gives q_typ 14.11 at tt (results above). The bias and the reference are extracted and simulated alone in their own configurations with their benches' ideal loads, and inside the filter in `signoff/novif.toml`.
 
 ## Model
 
@@ -139,28 +160,28 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 1. `benches/model_opamp.sp` measures novif_opamp on its schematic in A3's load: open-loop gain, output impedance and input admittance. scipy fits A(s) to the gain from 1 kHz to 600 MHz, with rout read at 5 MHz.
 2. One source across each resistor and capacitor of the loop's schematic gives the passives at the corner, with the R_3 legs of the code.
 3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
-4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted loop at that code. Both Q are read from the -3 dB bandwidth.
+4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted blocks at that code. Both Q are read from the -3 dB bandwidth.
 
-The figures below are from the model bench in `signoff run signoff/novif.toml` at commit 65266a5, the same in CI at commit 0b314c1 (model on the fit, transistors on the extracted loop).
+The figures below are from the model bench in `signoff run signoff/novif.toml` at commit e6f6771 (model on the fit to the op-amp's schematic, biased from the extracted bias block; transistors on the extracted blocks).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Trim code, model and transistors | 33 | 5 | 52 | 2 | 57 |
-| A0 (dB) | 71.41 | 71.52 | 69.79 | 69.86 | 72.84 |
-| GBW, A0 times the first pole (MHz) | 109.6 | 85.2 | 140.2 | 79.8 | 155.5 |
-| 0 dB crossing (MHz) | 212.6 | 187.6 | 202.9 | 172.6 | 261.5 |
+| A0 (dB) | 71.41 | 71.51 | 69.79 | 69.86 | 72.85 |
+| GBW, A0 times the first pole (MHz) | 109.6 | 85.1 | 140.3 | 79.7 | 155.6 |
+| 0 dB crossing (MHz) | 212.7 | 187.2 | 203.1 | 172.3 | 262.0 |
 | Zero (GBW) | 0.68 | 0.71 | 0.67 | 0.65 | 0.69 |
-| Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.41, 0.69 | 4.56, 0.65 | 2.92, 0.57 | 3.90, 0.64 | 3.08, 0.70 |
-| Doublet, pole and zero (MHz) | 6.43, 6.89 | 7.31, 7.85 | 7.21, 7.72 | 7.83, 8.55 | 7.24, 7.75 |
-| rout at 5 MHz (Ohm) | 196.6 | 196.4 | 190.6 | 227.3 | 163.5 |
-| Input capacitance, inverting and non-inverting input (fF) | 84.0, 122.3 | 90.4, 120.4 | 79.0, 126.9 | 92.0, 120.2 | 76.8, 131.2 |
-| cs1, cs2, cs3 at the code (fF) | 759, 773, 168 | 594, 597, 174 | 1118, 1146, 163 | 508, 512, 176 | 1224, 1255, 161 |
-| Q, model and transistors | 13.00, 13.92 | 12.61, 13.50 | 13.91, 14.78 | 12.59, 13.58 | 13.91, 14.70 |
-| Model Q error (%, limit -10 to 10) | -6.61 | -6.59 | -5.85 | -7.29 | -5.34 |
+| Second pole and Rz pole, a complex pair (GBW, and its Q) | 3.41, 0.69 | 4.57, 0.65 | 2.92, 0.57 | 3.90, 0.64 | 3.08, 0.70 |
+| Doublet, pole and zero (MHz) | 6.43, 6.89 | 7.29, 7.84 | 7.21, 7.72 | 7.82, 8.54 | 7.25, 7.76 |
+| rout at 5 MHz (Ohm) | 196.6 | 196.5 | 190.5 | 227.4 | 163.5 |
+| Input capacitance, inverting and non-inverting input (fF) | 84.0, 122.3 | 90.4, 120.3 | 79.0, 126.9 | 92.0, 120.1 | 76.8, 131.2 |
+| cs1, cs2, cs3 at the code (fF) | 787, 792, 177 | 621, 616, 183 | 1146, 1165, 172 | 536, 531, 185 | 1252, 1274, 169 |
+| Q, model and transistors | 13.27, 14.03 | 12.91, 13.62 | 14.16, 14.86 | 12.92, 13.71 | 14.14, 14.76 |
+| Model Q error (%, limit -10 to 10) | -5.41 | -5.22 | -4.67 | -5.76 | -4.21 |
 
 The plan put the zero at 1.0 GBW and real poles at 2.5 and 8 GBW. The fitted zero is lower, and the two poles meet as a complex pair, so they cannot be told apart and both read 3.41 GBW at tt. The zero is what lifts the 0 dB crossing to about twice GBW. GBW, not the crossing, sets the integrators' error at f0.
 
-The model reads about 6% low at every corner. Four parts of the transistor filter that it leaves out were measured in a review of the model, each lowering the transistors' Q against the model's: the wiring from signal nets to the real vcm (1.55%), the op-amp drawn in the loop instead of its schematic (1.75%), the drawn segments of R_3 (about 1%) and the extracted wiring on out and lp (about 0.8%). With cs1, cs2 and cs3 set to zero the model reads Q 10.67 at tt, 25% low (one run of the model deck on the parameters of the tt run). The review is in `doc/design_review.rst`.
+The model reads 4.2 to 5.8% low over the corners. Four parts of the transistor filter that it leaves out were measured in a review of the model, each lowering the transistors' Q against the model's: the wiring from signal nets to the real vcm (1.55%), the op-amp drawn in the loop instead of its schematic (1.75%), the drawn segments of R_3 (about 1%) and the extracted wiring on out and lp (about 0.8%). With cs1, cs2 and cs3 set to zero the model reads Q 10.67 at tt, 25% low (one run of the model deck on the parameters of the tt run). The review is in `doc/design_review.rst`.
 
 ### Long record
 
@@ -172,11 +193,11 @@ The record (`make record` at commit 8a48bd4, model and anchors at tt) reads as f
 
 ### Planted fault of the model
 
-`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93 MHz against 212.6 MHz, the pair at 620 MHz with a Q of 1.98) while the transistor filter's Q rises. `signoff run` catches it by model_q: -15.06, -17.55, -12.20, -21.11 and -10.91% at tt, ss_cold, ff_hot, ss_hot and ff_cold, with the model at Q 13.83 against 16.29 on transistors at tt (faults check of `signoff run signoff/novif.toml` at commit 2e8e188, in CI). Without the fault the model's error is -6.61% at tt (the model row above).
+`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93.1 MHz against 212.7 MHz, the pair at 620 MHz with a Q of 1.98, at tt) while the transistor filter's Q rises. `signoff run` catches it by model_q: -13.95, -16.30, -11.07, -19.78 and -9.83% at tt, ss_cold, ff_hot, ss_hot and ff_cold (four of five outside the limit), with the model at Q 14.14 against 16.43 on transistors at tt (faults check of `signoff run signoff/novif.toml` at commit e6f6771, extracted blocks). Without the fault the model's error is -5.41% at tt (the model row above).
 
 ## Using it
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (`make deps` installs them; the model bench fits with scipy), matplotlib for the plots, the datasheet and the long record (`make plotdeps`), OpenVAF for the Verilog-A model, Magic, netgen and KLayout's Python module for the drawn loop, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (`make deps` installs them; the model bench fits with scipy), matplotlib for the plots, the datasheet and the long record (`make plotdeps`), OpenVAF for the Verilog-A model, Magic, netgen and KLayout's Python module for the drawn blocks, and `signoff`, the project's sign-off tool, which is installed on the project's machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make typ     # AC sweep and 5 MHz tone at typical: f0, Q, peak gain, tone gain and THD
@@ -189,18 +210,21 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 | `make corners` | ac, tone and the trim search at the five locked corners |
 | `make trim CORNER=ss_hot` | the trim search at one corner (tt, ss_cold or ss, ff_hot or ff, ss_hot, ff_cold), printing the code and the f0 error before and after |
 | `make mc CORNER=ff_cold` | the trim search over 30 fixed-seed mismatch samples at one corner, recorded |
-| `make codes`, `make drift`, `make tone800`, `make ramp`, `make startup`, `make codestep` | the records of the table above |
+| `make codes`, `make drift`, `make tone800`, `make ramp`, `make startup`, `make codestep`, `make supplies` | the records of the table above |
 | `make crossings` | the shortest bench of each block at the four crossing corners, recorded in `doc/crossings.rst` |
 | `make opamp` | the op-amp in A3's load at the five corners: A0, unity-gain frequency, margin as a follower, excess phase at 5 MHz, supply current |
 | `make plots` | the three plots of the results in `doc/` |
 | `make model` | the model bench at the five corners: op-amp fit, summing-node capacitance, model Q against the extracted loop |
 | `make record` | the long record of pole Q against GBW for both loops, `doc/record.csv` and `doc/q_against_gbw.png` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which runs first if there is none |
-| `make gds` | the drawn loop and op-amp, and their picture, under `build/gds`, rebuilt when the layout script or a cell changes |
-| `make picture` | the picture of the drawn loop in `doc/` |
-| `make extract` | the extracted loop at `build/extracted/novif_loop.spice`, the netlist that every bench simulates |
+| `make gds` | every drawn block (op-amp, loop, bias, reference, buffer) under `build/gds`, each rebuilt when its script, the kit module or its cell changes |
+| `make picture` | the picture of the drawn loop, copied into `doc/` |
+| `make antenna` | Magic's antennacheck on every drawn block, failing on any violation; logs under `build/antenna` |
+| `make trim-cell`, `make trim-check` | write `cells/novif_trim.spice` from its generator, or fail when the committed cell differs from what the generator writes |
+| `make extract` | each drawn block's extraction at `build/extracted/{block}.spice` (loop, buffer, bias, reference), the netlists that the benches simulate |
 | `make core` | `make gds`, then `signoff run signoff/novif_loop.toml` |
-| `make test` | the measurement tests, then `signoff run` on each configuration |
+| `make supplies` | each op-amp's vdd and vss at rest at tt on the loop extracted with wire resistance, recorded |
+| `make test` | the measurement tests, the trim-cell check, the antenna check, then `signoff run` on each configuration |
 
 The results of each target are in `build/`, one folder per target, with each run's deck and log.
 
@@ -221,12 +245,12 @@ The results of each target are in `build/`, one folder per target, with each run
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it |
+| `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it (`make trim-cell`) |
 | `benches/` | ngspice decks of the benches, and their shared fixture |
 | `novif/` | measurement code (numpy and scipy), the post scripts, the command benches (trim, wake, model), the op-amp and pole fits, the record writers, the datasheet generator and the plain-ngspice model check |
 | `model/` | the Verilog-A biquad |
-| `layout/` | the layout script of the loop and its op-amp |
+| `layout/` | the kit module `sky130.py` and one layout script per drawn block |
 | `tests/` | tests of the measurement code, their hand-written input cases, and the planted faults |
-| `signoff/` | the locked limits, the two sign-off configurations (the filter, and the drawn loop alone) and the pending list |
-| `records/`, `crossings/` | configurations outside CI for the records and the crossing corners, each including `signoff/novif.toml` |
+| `signoff/` | the locked limits, the four sign-off configurations (the filter, and the drawn loop with the buffer, the bias and the reference each alone) and the pending list |
+| `records/`, `crossings/` | configurations outside CI for the records and the crossing corners, each including `signoff/novif.toml`, and the loop with wire resistance for `make supplies` |
 | `doc/` | the design review table, the record of design failures, the records of runs outside CI and the plots |
