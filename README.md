@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit e6f6771, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the drawn blocks on their extractions: the resonator loop with its three op-amps and four banks, the bias block, the reference and the seven buffers, each extracted from its layout (`make extract` writes them to `build/extracted/`) and joined by the schematic `cells/novif.spice`. signoff marks those rows "configured" in its values, for the extracted blocks. The bank rows run one schematic bank alone, and the model row compares the model with the extracted blocks but fits its op-amp to the op-amp's schematic, so signoff reports those four rows as "met on the schematic" (see the failure record for the fit on the drawn op-amp). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Every configuration ends `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit cbd7f9c, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the drawn blocks on their extractions: the resonator loop with its three op-amps and four banks, the bias block, the reference and the seven buffers, each extracted from its layout (`make extract` writes them to `build/extracted/`) and joined by the schematic `cells/novif.spice`. signoff marks those rows "configured" in its values, for the extracted blocks. The bank rows run one schematic bank alone, and the model row compares the model with the extracted blocks but fits its op-amp to the op-amp's schematic, so signoff reports those four rows as "met on the schematic" (see the failure record for the fit on the drawn op-amp). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Every configuration ends `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/novif.toml` at commit e6f6771, 
 
 Against the run before every block was drawn (commit 65266a5, the loop extracted and the bias, reference and buffers on their schematics), Q at typical rose from 14.01 to 14.11, Q after trim by 0.06 to 0.13 at each corner, and the model's error moved from -7.29 to -5.76% at its worst corner (ss_hot), the model reading low by less. The redrawn loop's s1 and s2 carry 21 and 13 fF more extracted wiring, which lifts Q against the balance that R_3 holds (the loop alone rises by 0.2 to 0.4, in Drawn blocks below); how much of the rise the drawn bias and reference add was not run apart. The power-down current rose from 1.15 to 1.37 uA at ff_hot, still within 2 uA; which of the newly extracted junctions adds it was not isolated. Noise moved from 39.06 to 39.07 nV/rtHz and the margins by at most 0.8 degrees.
 
-At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0` at commit 0b314c1, extracted loop). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest (stb in `signoff run signoff/novif.toml` at commit e6f6771, extracted blocks). Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.33 to 0.65 MHz over the five corners (stb in the same run), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0` at commit 0b314c1, extracted loop). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest (stb in `signoff run signoff/novif.toml` at commit cbd7f9c, extracted blocks). Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.33 to 0.65 MHz over the five corners (stb in the same run), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Drift over temperature
 
@@ -162,7 +162,7 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
 4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted blocks at that code. Both Q are read from the -3 dB bandwidth.
 
-The figures below are from the model bench in `signoff run signoff/novif.toml` at commit e6f6771 (model on the fit to the op-amp's schematic, biased from the extracted bias block; transistors on the extracted blocks).
+The figures below are from the model bench in `signoff run signoff/novif.toml` at commit cbd7f9c (model on the fit to the op-amp's schematic, biased from the extracted bias block; transistors on the extracted blocks).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The record (`make record` at commit 8a48bd4, model and anchors at tt) reads as f
 
 ### Planted fault of the model
 
-`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93.1 MHz against 212.7 MHz, the pair at 620 MHz with a Q of 1.98, at tt) while the transistor filter's Q rises. `signoff run` catches it by model_q: -13.95, -16.30, -11.07, -19.78 and -9.83% at tt, ss_cold, ff_hot, ss_hot and ff_cold (four of five outside the limit), with the model at Q 14.14 against 16.43 on transistors at tt (faults check of `signoff run signoff/novif.toml` at commit e6f6771, extracted blocks). Without the fault the model's error is -5.41% at tt (the model row above).
+`tests/faults/rz_shorted.patch` shorts Rz in the op-amp's schematic and in every drawn op-amp of the loop. The zero moves into the right half-plane, which the model's op-amp cannot follow, so the fit drops its zero (0 dB at 93.1 MHz against 212.7 MHz, the pair at 620 MHz with a Q of 1.98, at tt) while the transistor filter's Q rises. `signoff run` catches it by model_q: -13.95, -16.30, -11.07, -19.78 and -9.83% at tt, ss_cold, ff_hot, ss_hot and ff_cold (four of five outside the limit), with the model at Q 14.14 against 16.43 on transistors at tt (faults check of `signoff run signoff/novif.toml` at commit cbd7f9c, extracted blocks). Without the fault the model's error is -5.41% at tt (the model row above).
 
 ## Using it
 
