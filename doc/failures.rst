@@ -158,3 +158,8 @@ Supply ports on the channel
 ---------------------------
 
 The first rc extraction of the redrawn loop gave vss 40.0 to 43.5 mV at the three op-amps' output sinks at rest at tt, with vdd at 1.7884 to 1.7910 V (the supplies bench on the loop extracted with wire resistance, before the fix, not recorded). The vss and vdd labels sat on the channel tracks under the op-amps as well as on the met4 rails, so the extraction could take the channel as each supply's port, and the sinks' current reached it through the columns and the channel's tracks instead of the rails. The supplies are now labelled on their rails alone, where the top level will feed them, and the record gives vss 6.5 to 8.8 mV at the sinks.
+
+Buffer leakage above its schematic
+----------------------------------
+
+With the buffers extracted, the power-down current at ff_hot rose from 1.148 to 1.368 uA (supply bench at ff_hot without mismatch, at commit 66400ea, with and without the buffers' layout key; within the limit of 2 uA). The buffer's second stage is drawn as two 1 um nfet fingers and two 2 um pfet fingers, and the schematic wrote it as one 2 um nfet and one 4 um pfet. LVS merges parallel fingers, but the kit's model of two 2 um pfets leaks 47 nA more than one 4 um pfet at ff, 1.98 V and 85 C when the buffer's input is low (a one-buffer ngspice deck at the same commit, not kept), and five buffers have their input low in power-down (enable and the four trim bits that are 0 at code 34), about 0.24 uA in all. The schematic now writes the second stage as its two fingers, so it gives the drawn leakage.
