@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit cbd7f9c, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the drawn blocks on their extractions: the resonator loop with its three op-amps and four banks, the bias block, the reference and the seven buffers, each extracted from its layout (`make extract` writes them to `build/extracted/`) and joined by the schematic `cells/novif.spice`. signoff marks those rows "configured" in its values, for the extracted blocks. The bank rows run one schematic bank alone, and the model row compares the model with the extracted blocks but fits its op-amp to the op-amp's schematic, so signoff reports those four rows as "met on the schematic" (see the failure record for the fit on the drawn op-amp). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Every configuration ends `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit 4d3a3f6 (the same figures as its run at cbd7f9c), the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench simulates the drawn blocks on their extractions: the resonator loop with its three op-amps and four banks, the bias block, the reference and the seven buffers, each extracted from its layout (`make extract` writes them to `build/extracted/`) and joined by the schematic `cells/novif.spice`. signoff marks those rows "configured" in its values, for the extracted blocks. The bank rows run one schematic bank alone, and the model row compares the model with the extracted blocks but fits its op-amp to the op-amp's schematic, so signoff reports those four rows as "met on the schematic" (see the failure record for the fit on the drawn op-amp). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). Every configuration ends `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ The model bench (`novif/model.py`, `make model`) runs at each corner:
 3. `benches/model_bank.sp` drives the schematic bank from its summing side at the code. The summing-node capacitance is what the bank adds there, plus the capacitance of the op-amp input that sums there, plus the extracted wiring of s1, s2 and s3 and of the plates of the bits that are on, read from the extracted netlist. The wiring from a summing node to another node of the loop (s1 to s2, lp and x3, s2 to out, lp and s3) stays between those nodes in the model.
 4. The model trims the code to 5 MHz, and the filter's ac bench then runs on the extracted blocks at that code. Both Q are read from the -3 dB bandwidth.
 
-The figures below are from the model bench in `signoff run signoff/novif.toml` at commit cbd7f9c (model on the fit to the op-amp's schematic, biased from the extracted bias block; transistors on the extracted blocks).
+The figures below are from the model bench in `signoff run signoff/novif.toml` at commit 4d3a3f6 (model on the fit to the op-amp's schematic, biased from the extracted bias block; transistors on the extracted blocks).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
