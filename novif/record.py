@@ -104,6 +104,9 @@ def describe(netlist):
     if netlist == "Configured netlists":
         return ("The run simulated every drawn block extracted from its layout: the resonator loop with its "
                 "op-amps and trim banks, the bias, the reference and the buffers.")
+    if netlist == "Extracted netlists":
+        return ("The run simulated every cell of its benches extracted from its layout, with the parasitics "
+                "that its configuration sets.")
     found = re.match(r"Schematic of (.*)", netlist)
     if not found:
         raise SystemExit(f"record: no netlist note in the log ({netlist!r})")

@@ -141,7 +141,7 @@ The figures below are from `make gds` and the `signoff run` of each configuratio
 | Q of the extracted loop alone at code 34, tt / ss_cold / ff_hot / ss_hot / ff_cold (limit 11.5 to 17) | 14.04 / 12.90 / 16.10 / 13.08 / 15.28 |
 | Bias current after a 0 V ramp on the extracted bias, tt / ss_cold / ff_hot / ss_hot / ff_cold (uA, at least 4) | 9.99 / 7.31 / 13.46 / 9.26 / 10.87 |
 | Follower's margin on the extracted reference, tt / ss_cold / ff_hot / ss_hot / ff_cold (deg, at least 55) | 87.69 / 87.92 / 87.42 / 88.18 / 87.19 |
-| Each op-amp's supply at rest at tt, on the loop extracted with wire resistance (`make supplies` at commit e6f6771, `doc/records/supplies.rst`; the record's limit is 10 mV of spread) | A1, A3 and A2 at vdd 1.7883, 1.7904 and 1.7909 V (spread 2.6 mV) and vss 8.8, 7.2 and 6.5 mV (spread 2.3 mV), the worst node at each op-amp's enable switch and output sinks |
+| Each op-amp's supply at rest at tt, on the loop extracted with wire resistance (`make supplies` at commit 6e8289d, `doc/records/supplies.rst`; the record's limit is 10 mV of spread) | A1, A3 and A2 at vdd 1.7883, 1.7904 and 1.7909 V (spread 2.6 mV) and vss 8.8, 7.2 and 6.5 mV (spread 2.3 mV), the worst node at each op-amp's enable switch and output sinks |
 
 Each configuration carries planted layout faults, each a patch under `tests/faults/` that signoff applies to a copy and rebuilds with `make gds`, and each was caught in the runs above. In `signoff/novif_loop.toml`, rz_strapped (a metal1 strap over Rz in the op-amp) is caught by LVS. In `signoff/novif_bias.toml`, bias_swapped_pair (a finger pair of output 2 wired as output 1, so 60 and 20 uA) is caught by LVS (xout1 W=120 against 80). In `signoff/novif_vref.toml`, vref_decouple_on_filter (the 20 pF MIM's top plate on the filter node instead of vcm) is caught by LVS. In `signoff/novif.toml`, rz_strapped is caught by q_typ (16.47 at tt), conventional_return (R_O1 drawn to x3f) by tone_typ (-53.17 dB) and rz_shorted by model_q (below).
 
