@@ -71,11 +71,22 @@ def test_missing_section_is_refused():
 
 # Gate nets from the flat extraction
 
+# device lines written by hand in the form of Magic's .ext: a MIM, two nfets on named gates, a pfet on an
+# unnamed gate and a resistor
+DEVICES = """\
+device csubckt sky130_fd_pr__cap_mim_m3_1 100 -200 101 -199 w=1000 l=1000 "None" "out" 256 0 "out" 0 100,4
+device msubckt sky130_fd_pr__nfet_01v8_lvt 300 -400 301 -399 l=30 w=84 "vss" "t5b" 60 0 "a_1#" 84 10,2 "out" 84 10,2
+device msubckt sky130_fd_pr__nfet_01v8_lvt 500 600 501 601 l=30 w=84 "vss" "t2b" 60 0 "a_2#" 84 10,2 "lp" 84 10,2
+device msubckt sky130_fd_pr__pfet_01v8_lvt 700 800 701 801 l=200 w=400 "vdd" "a_700_790#" 400 0 "vdd" 400 10,2 "a_3#" 400 10,2
+device rsubckt sky130_fd_pr__res_high_po_0p35 900 -100 901 -99 l=6752 "vss" "a_4#" 0 0 "vss" 140 10,2 "vss" 0 0
+"""
+
+
 def test_gate_nets_from_extraction():
-    nets = antenna.gate_nets(read("antenna_flat.ext"))
-    assert nets[(3905, -61634)] == "t5b"
-    assert nets[(56917, -13854)] == "t2b"
-    assert nets[(96348, 34319)] == "a_96348_34293#"
+    nets = antenna.gate_nets(DEVICES)
+    assert nets[(300, -400)] == "t5b"
+    assert nets[(500, 600)] == "t2b"
+    assert nets[(700, 800)] == "a_700_790#"
 
 
 # Failures of the run
