@@ -382,7 +382,7 @@ Every block is now drawn by its own script on the kit module ``layout/sky130.py`
    * - L7
      - One 1191-line layout script held the primitives, two routers, a schematic reader, the op-amp and the loop.
      - minor
-     - ``layout/sky130.py`` (305 lines) holds the kit's layers and primitives; one script per block: novif_opamp (296), novif_loop (764), novif_bias (276), novif_vref (269), novif_buf (118), each from explicit device and track tables, with no router or schematic reader.
+     - ``layout/sky130.py`` (305 lines) holds the kit's layers and primitives; one script per block: novif_opamp (296), novif_loop (764), novif_bias (276), novif_vref (269), novif_buf (119), each from explicit device and track tables, with no router or schematic reader.
      - The drawn configurations; ``tests/test_layout_loop.py`` and ``tests/test_layout_bias.py`` hold each table against its schematic.
    * - U9
      - The enable buffer was typed out again in ``cells/novif.spice``, and the generated ``cells/novif_trim.spice`` had no make target or check.

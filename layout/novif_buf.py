@@ -7,7 +7,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sky130  # noqa: E402
 
-# Give each device its total width, column, gate and strips; the second stage has two fingers
+# Give each device its total width, column, gate and strips; the second stage has two fingers, which the
+# schematic writes as xn2a, xn2b and xp2a, xp2b
 DEVICES = [
     ("xn1", "nfet_01v8", 1.0, 0, "a", ("vss", "yb")),
     ("xp1", "pfet_01v8", 2.0, 0, "a", ("vdd", "yb")),
