@@ -123,7 +123,7 @@ The output stage's rows were given 1.2 um met2 tracks for vdd, the driver's sour
 Antenna violations left on metal1 after the diodes
 --------------------------------------------------
 
-With a diode at the foot of each inverted-bit bus, Magic's antennacheck still found t0b at 464 and t3b at 402 against 400 on metal1. The tie gates met their buses on long metal1 strips, and in manufacture those strips reach the gate before metal2 joins them to the diode. The tie gates now rise to metal3 at the device and run to their buses on metal3, which joins them to the diode at the same step, and the loop has no violation. The first diodes, 1 um on a side in two staggered rows, also broke nsdm spacing (0.35 um against 0.38), and they are now 0.7 um on a side.
+With a diode at the foot of each inverted-bit bus, Magic's antennacheck still found t0b at 464 and t3b at 402 against 400 on metal1 (``make antenna`` before commit c787a3c). The tie gates met their buses on long metal1 strips, and in manufacture those strips reach the gate before metal2 joins them to the diode. The tie gates now rise to metal3 at the device and run to their buses on metal3, which joins them to the diode at the same step, and the loop has no violation. The first diodes, 1 um on a side in two staggered rows, also broke nsdm spacing (0.35 um against 0.38), and they are now 0.7 um on a side.
 
 Notch between two vss stubs in the channel
 ------------------------------------------
@@ -138,7 +138,7 @@ The side strips of a ptap ring centre their contacts, so for some ring heights t
 Drawn bias current 8% below its schematic
 -----------------------------------------
 
-The first drawing of the bias placed xwide (20 um, one finger in the schematic) as four 5 um fingers in common centroid with the 5 um reference device. LVS merges parallel fingers, but the models treat a 5 um finger differently from a 20 um one, and the extracted bias gave 9.18 uA at tt against 9.99 on its schematic (startup bench on the extracted bias, 6.49 against 7.31 uA at ss_cold). xwide is now one 20 um finger beside the reference device, and the extraction gives 9.986 uA at tt, within 0.05% of the schematic at every corner.
+The first drawing of the bias placed xwide (20 um, one finger in the schematic) as four 5 um fingers in common centroid with the 5 um reference device. LVS merges parallel fingers, but the models treat a 5 um finger differently from a 20 um one, and the extracted bias gave 9.18 uA at tt against 9.99 on its schematic (startup bench on the extracted bias as first drawn, before commit 1b92552, 6.49 against 7.31 uA at ss_cold). xwide is now one 20 um finger beside the reference device, and the extraction gives 9.986 uA at tt, within 0.05% of the schematic at every corner (``signoff run signoff/novif_bias.toml`` at commit e6f6771).
 
 Latch-up and implant spacing in the new blocks
 ----------------------------------------------
@@ -157,9 +157,9 @@ With the op-amp's own extraction given to the benches that run it alone, the mod
 Supply ports on the channel
 ---------------------------
 
-The first rc extraction of the redrawn loop gave vss 40.0 to 43.5 mV at the three op-amps' output sinks at rest at tt, with vdd at 1.7884 to 1.7910 V (the supplies bench on the loop extracted with wire resistance, before the fix, not recorded). The vss and vdd labels sat on the channel tracks under the op-amps as well as on the met4 rails, so the extraction could take the channel as each supply's port, and the sinks' current reached it through the columns and the channel's tracks instead of the rails. The supplies are now labelled on their rails alone, where the top level will feed them, and the record gives vss 6.5 to 8.8 mV at the sinks.
+The first rc extraction of the redrawn loop gave vss 40.0 to 43.5 mV at the three op-amps' output sinks at rest at tt, with vdd at 1.7884 to 1.7910 V (the supplies bench on the loop extracted with wire resistance, before commit e6f6771, not recorded). The vss and vdd labels sat on the channel tracks under the op-amps as well as on the met4 rails, so the extraction could take the channel as each supply's port, and the sinks' current reached it through the columns and the channel's tracks instead of the rails. The supplies are now labelled on their rails alone, where the top level will feed them, and the record (``make supplies`` at commit 6e8289d) gives vss 6.5 to 8.8 mV at the sinks.
 
 Buffer leakage above its schematic
 ----------------------------------
 
-With the buffers extracted, the power-down current at ff_hot rose from 1.148 to 1.368 uA (supply bench at ff_hot without mismatch, at commit 66400ea, with and without the buffers' layout key; within the limit of 2 uA). The buffer's second stage is drawn as two 1 um nfet fingers and two 2 um pfet fingers, and the schematic wrote it as one 2 um nfet and one 4 um pfet. LVS merges parallel fingers, but the kit's model of two 2 um pfets leaks 47 nA more than one 4 um pfet at ff, 1.98 V and 85 C when the buffer's input is low (a one-buffer ngspice deck at the same commit, not kept), and five buffers have their input low in power-down (enable and the four trim bits that are 0 at code 34), about 0.24 uA in all. The schematic now writes the second stage as its two fingers, so it gives the drawn leakage.
+With the buffers extracted, the power-down current at ff_hot rose from 1.148 to 1.368 uA (supply bench at ff_hot without mismatch, at commit 66400ea, with and without the buffers' layout key; within the limit of 2 uA). The buffer's second stage is drawn as two 1 um nfet fingers and two 2 um pfet fingers, and the schematic wrote it as one 2 um nfet and one 4 um pfet. LVS merges parallel fingers, but the kit's model of two 2 um pfets leaks 47 nA more than one 4 um pfet at ff, 1.98 V and 85 C when the buffer's input is low (a one-buffer ngspice deck at the same commit, not kept), and five buffers have their input low in power-down (enable and the four trim bits that are 0 at code 34), about 0.24 uA in all. The schematic now writes the second stage as its two fingers, and the same bench with no block extracted gives 1.365 uA on the tree committed as 4d3a3f6, against 1.368 with the buffers extracted.

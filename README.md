@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/novif.toml` at commit 4d3a3f6 (
 | Largest w0 Ron C of a bit (mrad), schematic bank | at most 5 | | 3.85 | | | |
 | Model Q against the extracted blocks at the code that the model trims to (%) | -10 to 10 | -5.41 | -5.22 | -4.67 | -5.76 | -4.21 |
 
-Against the run before every block was drawn (commit 65266a5, the loop extracted and the bias, reference and buffers on their schematics), Q at typical rose from 14.01 to 14.11, Q after trim by 0.06 to 0.13 at each corner, and the model's error moved from -7.29 to -5.76% at its worst corner (ss_hot), the model reading low by less. The redrawn loop's s1 and s2 carry 21 and 13 fF more extracted wiring, which lifts Q against the balance that R_3 holds (the loop alone rises by 0.2 to 0.4, in Drawn blocks below); how much of the rise the drawn bias and reference add was not run apart. The power-down current rose from 1.15 to 1.37 uA at ff_hot, still within 2 uA, and the extracted buffers add it: the supply bench at ff_hot without mismatch, run with `signoff sim` at commit 66400ea on copies of `signoff/novif.toml` that keep the layout keys of some blocks only, gives 1.148 uA with the loop extracted, 1.148 with the bias or the reference extracted beside it, and 1.368 with the buffers extracted beside it. Each buffer's second stage is drawn as two fingers, and the kit's model of two 2 um pfets leaks 47 nA more than one 4 um pfet at ff, 1.98 V and 85 C when the buffer's input is low (a one-buffer ngspice deck at the same commit, not kept in the project), as it is for enable and the four trim bits that are 0 at code 34: about 0.24 uA in all. `cells/novif_buf.spice` now writes the second stage as its two fingers, so its schematic gives the same leakage. Noise moved from 39.06 to 39.07 nV/rtHz and the margins by at most 0.8 degrees.
+Against the run before every block was drawn (commit 65266a5, the loop extracted and the bias, reference and buffers on their schematics), Q at typical rose from 14.01 to 14.11, Q after trim by 0.06 to 0.13 at each corner, and the model's error moved from -7.29 to -5.76% at its worst corner (ss_hot), the model reading low by less. The redrawn loop's s1 and s2 carry 21 and 13 fF more extracted wiring, which lifts Q against the balance that R_3 holds (the loop alone rises by 0.2 to 0.4, in Drawn blocks below); how much of the rise the drawn bias and reference add was not run apart. The power-down current rose from 1.15 to 1.37 uA at ff_hot, still within 2 uA, and the extracted buffers add it: the supply bench at ff_hot without mismatch, run with `signoff sim` at commit 66400ea on copies of `signoff/novif.toml` that keep the layout keys of some blocks only, gives 1.148 uA with the loop extracted, 1.148 with the bias or the reference extracted beside it, and 1.368 with the buffers extracted beside it. Each buffer's second stage is drawn as two fingers, and the kit's model of two 2 um pfets leaks 47 nA more than one 4 um pfet at ff, 1.98 V and 85 C when the buffer's input is low (a one-buffer ngspice deck at the same commit, not kept in the project), as it is for enable and the four trim bits that are 0 at code 34: about 0.24 uA in all. `cells/novif_buf.spice` now writes the second stage as its two fingers, and the same bench with no block extracted gives 1.365 uA on the tree committed as 4d3a3f6 against 1.368 with the buffers extracted. Noise moved from 39.06 to 39.07 nV/rtHz and the margins by at most 0.8 degrees.
 
 At every corner the trim keeps at least two units to spare at each end of the range: ss_hot ends on 2 units and ff_cold on 41 of 47. The bank rows come from the bank bench, which drives one schematic bank from an ideal virtual ground over all 64 codes, because the bank is drawn only as part of the loop. It orders the codes by units (codes 0 to 15, then 32 to 63), so the step from 15 to 16 units is the step from code 15 to code 32. Each margin is the smaller of the two ends of the trim range (codes 0 and 63). The three op-amps' margins are read at the last falling 0 dB crossing above 20 MHz, which is twice the highest f0 of any code at a locked corner (9.80 MHz at ff_cold, code 0, from `signoff sim signoff/novif.toml ac --corner ff_cold --samples 0 --at code=0` at commit 0b314c1, extracted loop). A3's own loop is least at code 0 and the integrator-inverter loop at code 63 at every corner, and the integrator-inverter loop crosses at 35.5 MHz at ss_hot, its lowest (stb in `signoff run signoff/novif.toml` at commit cbd7f9c, extracted blocks). Every return ratio that encloses the resonator also crosses 0 dB near f0, which is why the lower crossings are skipped. The follower's loop does not enclose the resonator and crosses 0 dB once, at 0.33 to 0.65 MHz over the five corners (stb in the same run), where its margin is read. The figures that are still missing, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -134,7 +134,7 @@ The figures below are from `make gds` and the `signoff run` of each configuratio
 | Figure | Value |
 |---|---|
 | DRC (KLayout deck and Magic's full rules), every block | no errors |
-| LVS (netgen) | match: the loop 521 devices and 27 ports, the buffer 4 devices, the bias and the reference |
+| LVS (netgen) | match: the loop 521 devices and 27 ports, the buffer 4 devices once netgen merges the second stage's parallel fingers, the bias and the reference |
 | Antenna violations (Magic's antennacheck, flat) | none on any block; 16 on the loop before the diodes, on t0b to t5b, up to a metal2 ratio of 1762 against 400 |
 | Extracted wiring capacitance of the loop, all nets (novif_loop.wiring_fF) | 9.39 pF |
 | Extracted capacitance of s1, s2, s3 (fF), summed over the extracted capacitors on each net | 245, 206, 141 |
