@@ -26,7 +26,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds antenna trim-cell trim-check picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift supplies vcm model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds antenna trim-cell trim-check wireload wireload-check picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift supplies vcm model-osdi model plotdeps datasheet signoff-novif record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -126,6 +126,19 @@ trim-check:
 	$(PYTHON) cells/novif_trim.py build/novif_trim.spice
 	diff -u cells/novif_trim.spice build/novif_trim.spice
 
+# the drawn loop's wiring on the schematic's nets, which schematic simulations include, written again from the
+# loop's extraction; wireload-check fails when the committed netlist differs from what the layout gives
+WIRELOAD := benches/wireload.inc
+
+wireload: gds
+	signoff extract signoff/novif_loop.toml novif_loop
+	$(PYTHON) -m novif.wireload build/extracted/novif_loop.spice $(WIRELOAD)
+
+wireload-check: gds
+	signoff extract signoff/novif_loop.toml novif_loop
+	$(PYTHON) -m novif.wireload build/extracted/novif_loop.spice build/wireload.inc
+	diff -u $(WIRELOAD) build/wireload.inc
+
 # each drawn block extracted to build/extracted/{block}.spice, the netlists that the benches simulate
 extract: gds
 	signoff extract signoff/novif_loop.toml novif_loop
@@ -139,7 +152,7 @@ extract: gds
 core: deps gds
 	signoff run signoff/novif_loop.toml -j $(CORES)
 
-test: unit trim-check antenna signoff
+test: unit trim-check wireload-check antenna signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

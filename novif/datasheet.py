@@ -17,6 +17,9 @@ from novif.measure import MeasureError
 from novif.spice import ROOT
 
 CONFIG = "signoff/novif.toml"
+# the whole IP on its schematic, whose rows stand before the locked row of Q at typical or its twin
+SCHEMATIC_CONFIG = "signoff/novif_schematic.toml"
+SCHEMATIC_BEFORE = ("q_typ", "q_typ_whole")
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -123,6 +126,20 @@ def limits(config):
     return source, corners, rows
 
 
+def own_rows(config):
+    """Specification rows of a configuration that holds its own limits."""
+    path = ROOT / config
+    rows = {}
+    for row in load_toml(path).get("spec", []):
+        for key in ("name", "figure", "about"):
+            if key not in row:
+                raise MeasureError(f"{path}: a [[spec]] row has no {key}")
+        rows[row["name"]] = row
+    if not rows:
+        raise MeasureError(f"{path}: no [[spec]] rows")
+    return rows
+
+
 def read_values(path, rows):
     """Each row's figures by where, as (text, value, netlist), from values.csv."""
     lines = text(path).splitlines()
@@ -205,6 +222,48 @@ def netlist(folder):
     if extracted:
         return f"extracted ({', '.join(extracted)})"
     return f"schematic ({', '.join(found)})"
+
+
+def wire_loads(folder):
+    """The wire-load netlist that a schematic run included, from its deck or its command's header."""
+    decks = [Path(folder) / name for name in ("run.sp", "header.spice") if (Path(folder) / name).is_file()]
+    if not decks:
+        raise MeasureError(f"{folder}: no run.sp or header.spice")
+    for deck in decks:
+        found = re.search(r'(?m)^\.include\s+"?([^"\s]*wireload\.inc)"?', deck.read_text())
+        if found:
+            path = Path(found[1])
+            return os.path.relpath(path, ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else found[1]
+    return None
+
+
+def schematic_label(folder):
+    """The netlist of a run on the whole IP's schematic, naming its wire loads."""
+    found = cells(folder)
+    extracted = [name for name, drawn in found.items() if drawn]
+    if extracted:
+        raise MeasureError(f"{folder}: the schematic run holds extracted cells ({', '.join(extracted)})")
+    loads = wire_loads(folder)
+    return f"schematic, wire loads of `{loads}`" if loads else "schematic, no wire loads"
+
+
+def schematic_rows(run):
+    """Rows, figures, status and netlists of the sign-off run on the whole IP's schematic."""
+    rows = own_rows(SCHEMATIC_CONFIG)
+    report_path = run / "report.json"
+    verdict = load_json(report_path).get("verdict")
+    if verdict not in VERDICTS:
+        raise MeasureError(f"{report_path}: verdict {verdict!r} is none of {', '.join(VERDICTS)}")
+    values = read_values(run / "spec" / "values.csv", rows)
+    status = read_status(run / "spec" / "table.md", rows)
+    labels = {}
+    for name, row in rows.items():
+        bench = row["figure"].split(".")[0]
+        folders = [run / "spec" / bench / where.replace(" ", "_") for where in values.get(name, {})]
+        found = sorted({schematic_label(folder) for folder in folders})
+        if found:
+            labels[name] = " / ".join(found)
+    return verdict, rows, values, status, labels
 
 
 def logged(folder, name):
@@ -512,9 +571,10 @@ def read_model(run, corner):
 
 # Datasheet
 
-def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "datasheet.md"):
+def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "datasheet.md", schematic=None):
     run = Path(run)
     output = Path(output)
+    schematic = Path(schematic) if schematic else run.parent / Path(SCHEMATIC_CONFIG).stem
     source, corners, rows = limits(CONFIG)
 
     # read the run
@@ -530,6 +590,18 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
               if values.get(name) or (run / "spec" / row["figure"].split(".")[0]).is_dir()}
     codes = [logged(run / "spec" / "trim" / corner, "code") for corner in CORNERS]
     models = {corner: read_model(run, corner) for corner in CORNERS}
+
+    # read the run on the schematic and place its rows
+    print(f"reading the run in {schematic}", flush=True)
+    schematic_verdict, extra, extra_values, extra_status, extra_labels = schematic_rows(schematic)
+    if not any(name in rows for name in SCHEMATIC_BEFORE):
+        raise MeasureError(f"{source}: no row {' or '.join(SCHEMATIC_BEFORE)}")
+    table_rows = {}
+    for name, row in rows.items():
+        if name in SCHEMATIC_BEFORE:
+            table_rows.update(extra)
+        table_rows[name] = row
+    values, status, labels = {**values, **extra_values}, {**status, **extra_status}, {**labels, **extra_labels}
 
     # read the project's documents
     print("reading README.md, the records and the pending list", flush=True)
@@ -556,18 +628,22 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
     # stamp the sources
     outputs = {os.path.relpath(output.resolve(), ROOT), *OUTPUTS}
     stamp = record.stamp("|".join(re.escape(path) + "$" for path in sorted(outputs)))
-    count, stale = stale_inputs(report, report_path)
-    if stale:
-        print(f"warning: the run read other versions of {', '.join(stale)}", flush=True)
-        match = f"The run read other versions of {', '.join(stale)} than this tree holds."
-    else:
-        match = f"The run read the same {count} tracked files as this tree holds."
+    matches = []
+    for name, path in (("run", report_path), ("run on the schematic", schematic / "report.json")):
+        count, stale = stale_inputs(load_json(path), path)
+        if stale:
+            print(f"warning: the {name} read other versions of {', '.join(stale)}", flush=True)
+            matches.append(f"The {name} read other versions of {', '.join(stale)} than this tree holds.")
+        else:
+            matches.append(f"The {name} read the same {count} tracked files as this tree holds.")
+    match = " ".join(matches)
     shown_run = os.path.relpath(run.resolve(), ROOT) if run.resolve().is_relative_to(ROOT) else str(run)
     typical = spice.typical_code()
 
     lines = [
         f"<!-- Generated by `{command}` from the run of `signoff run {CONFIG}` in {shown_run} "
-        f"(verdict {verdict}), at commit {stamp}. {match} "
+        f"(verdict {verdict}) and that of `signoff run {SCHEMATIC_CONFIG}` beside it "
+        f"(verdict {schematic_verdict}), at commit {stamp}. {match} "
         f"Change novif/datasheet.py or its sources and run make datasheet, never this file. -->",
         "",
         "# NOVIF datasheet",
@@ -604,9 +680,12 @@ def build(run, command="python3 -m novif.datasheet", output=ROOT / "doc" / "data
         "limits (see What is not met). "
         f"{schematic_note(rows, status, labels)}"
         "A schematic row with a cell named runs that cell alone. The model row compares the "
-        "Verilog-A model with the whole IP.",
+        "Verilog-A model with the whole IP. "
+        f"The rows of Q at typical on the schematic of the whole IP come from `signoff run {SCHEMATIC_CONFIG}`, "
+        f"whose verdict was {schematic_verdict}. Its simulations include the wire loads that the Netlist column "
+        "names, the wiring capacitance of the drawn loop on the schematic's nets.",
         "",
-        *characteristics(rows, values, status, labels),
+        *characteristics(table_rows, values, status, labels),
         "",
         "## Mismatch",
         "",

@@ -44,3 +44,36 @@ def test_main_names_the_file(tmp_path):
     with pytest.raises(SystemExit, match=r"^datasheet: .*table\.md: missing"):
         datasheet.main(["datasheet", str(run), str(tmp_path / "datasheet.md")])
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# Netlist of the schematic rows
+
+def schematic_folder(tmp_path, deck, extracted=False):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    header = "* novif_loop, extracted by Magic\n" if extracted else "* NOVIF resonator loop\n"
+    (tmp_path / "cells.spice").write_text(f"* cells\n{header}.subckt novif_loop vdd vss\n.ends\n")
+    (tmp_path / "run.sp").write_text(deck)
+    return tmp_path
+
+
+def test_schematic_run_names_its_wire_loads(tmp_path):
+    deck = f'* run\n.include "{datasheet.ROOT}/benches/wireload.inc"\n.include cells.spice\n'
+    label = datasheet.schematic_label(schematic_folder(tmp_path, deck))
+    assert label == "schematic, wire loads of `benches/wireload.inc`"
+
+
+def test_schematic_run_without_wire_loads_says_so(tmp_path):
+    label = datasheet.schematic_label(schematic_folder(tmp_path, "* run\n.include cells.spice\n"))
+    assert label == "schematic, no wire loads"
+
+
+def test_schematic_run_on_an_extracted_cell_fails(tmp_path):
+    with pytest.raises(MeasureError, match=r"extracted cells \(novif_loop\)"):
+        datasheet.schematic_label(schematic_folder(tmp_path, "* run\n", extracted=True))
+
+
+def test_schematic_run_without_a_deck_fails(tmp_path):
+    folder = schematic_folder(tmp_path, "* run\n")
+    (folder / "run.sp").unlink()
+    with pytest.raises(MeasureError, match="no run.sp or header.spice"):
+        datasheet.schematic_label(folder)
