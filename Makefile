@@ -26,7 +26,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 comma := ,
 
-.PHONY: deps typ corners trim opamp plots gds antenna trim-cell trim-check wireload wireload-check picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift supplies vcm model-osdi model plotdeps datasheet signoff-novif record
+.PHONY: deps typ corners trim opamp plots gds antenna trim-cell trim-check wireload wireload-check picture extract core test unit signoff clean mc codes tone800 ramp startup codestep crossings drift supplies vcm model-osdi model plotdeps datasheet signoff-novif signoff-schematic record
 
 # Python packages that the measurements and their tests import
 deps:
@@ -71,14 +71,19 @@ plots: plotdeps gds model-osdi
 model: deps gds model-osdi
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(CORES) --out build/model/run; $(call sim_done,build/model/run)
 
-# datasheet and its plots from the filter's last sign-off run, which runs first when there is none
-datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-novif)
+# datasheet and its plots from the filter's last sign-off run and the schematic's, each run first when there is none
+datasheet: plotdeps $(if $(wildcard build/signoff/novif/report.json),,signoff-novif) \
+		$(if $(wildcard build/signoff/novif_schematic/report.json),,signoff-schematic)
 	$(PYTHON) doc/plot.py build/signoff/novif
 	$(PYTHON) -m novif.datasheet build/signoff/novif doc/datasheet.md
 
 # the filter's sign-off run alone; an unmet row (exit 1) still leaves every figure for the datasheet
 signoff-novif: deps gds model-osdi
 	signoff run $(CONFIG) -j $(CORES); test $$? -le 1
+
+# the sign-off run on the whole IP's schematic alone, whose Q at typical the datasheet gives
+signoff-schematic: deps
+	signoff run signoff/novif_schematic.toml -j $(CORES); test $$? -le 1
 
 # drawn blocks under build/gds, each from its own script with the klayout module of PYTHON_EXE, then the
 # whole IP: novif_open with its loop breaks as pins, and novif with its LEF under build/lef

@@ -490,5 +490,10 @@ A reviewer who had not worked on the drawing read the specification, the plan an
      - minor
      - The datasheet is written again from the run on the whole extraction, and no document cites the removed record.
      - ``make datasheet``.
+   * - S1
+     - Q at typical on the schematic read 12.2, under 13, with no wire loads.
+     - minor
+     - Schematic simulations include ``benches/wireload.inc``, the drawn loop's wiring.
+     - ``signoff/novif_schematic.toml``; ``make wireload-check``.
 
 Checked and found sound by the reviewer: the top level adds at most 0.3 fF from s1, s2 and s3 to x3 and 0.14 fF from vcm to out, lp and x3, and nothing from s1, s2, s3 or vcm to in, the trim lines or en; no pillar lies within 5 um of s1 or of any part of vcm; the straps join each break as the schematic does, vcm_strap_missing is caught by LVS, and every pin is reachable from the block's edge. The reviewer did not simulate ac, stb or noise, the vcm record at other corners, or IR drop and electromigration.

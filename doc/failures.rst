@@ -183,3 +183,8 @@ Waffle-drop layers and Magic
 ----------------------------
 
 The waffle-drop layers, which tell a chip's fill generator to leave an area alone, broke both of Magic's checks on the tile. Over all five metals, Magic's full rules reported 1838 metal2 and 9300 metal1 overlaps of via1 under 0.03 um at the fill pillars' cuts (``signoff run signoff/novif_top.toml --only drc,lvs,pex,lef`` on the working tree before commit c69e7c4), which stayed when the metal1 and metal2 layers covered only areas with no pillar. Over metal3 to metal5 alone both decks and LVS passed, but the extraction lost the wiring capacitance under them: s1 fell from 245.5 to 152.2 fF, out from 522 to 204 fF and in from 28.7 to 2.5 fF (``signoff extract signoff/novif.toml novif_open`` on commit c69e7c4 against the tree before it), and Q at tt at the typical code read 13.805 against 14.129 (``make vcm`` at commit c69e7c4, not kept). The tile now carries no waffle-drop layer, and the datasheet says that a chip's fill must be kept off it at the chip's level.
+
+Q at typical under 13 on the schematic
+--------------------------------------
+
+The schematic of the whole IP gave Q 12.225 at the typical code and 12.699 after trim (code 19) at tt, under the specification's 13 to 15 on the schematic (``signoff run signoff/novif_schematic.toml`` at commit 06c9a55), while the whole extraction gives 14.13. R_3 and its legs were set on the drawn loop, so they balance the wiring of the summing nodes, which the schematic did not carry. No row measured Q on a schematic, so nothing reported it. Schematic simulations now include ``benches/wireload.inc``, every wiring capacitance of the drawn loop's extraction between two nets of the schematic, written by ``novif/wireload.py``. With it Q is 13.728 at code 34 and 13.637 after trim to code 33 (the same command at commit 5cd3203), so neither the circuit nor the layout changed. Lumping s1, s2 and s3 alone to vss gave 13.27, and lumping each pair of nets under 2, 5, 10 or 20 fF to vss instead of keeping it between them gave 13.88 to 14.62, so the file keeps every capacitance between the nets where it was extracted (ac runs at tt on trial copies, not kept). The extracted loop in place of the schematic loop gives 14.118, and that remaining difference, which lies in the devices as extracted, was not separated.

@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit b950d60, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench that instantiates the IP simulates the extraction of the whole drawn IP, novif_open, with the resonator loop and its three op-amps and four banks, the bias block, the reference, the seven buffers, and the top level's rails, routes and fill (`signoff extract signoff/novif.toml novif_open` writes it to `build/extracted/`). The rows that the locked limits hold on the loop or the reference are judged through their twins on novif_open, with the same figures and limits (see The whole IP below), and the locked rows themselves are pending, so the run ends `SIGNOFF OPEN`. The startup row runs the bias block alone and the bank rows one schematic bank alone, on their schematics, and the model row fits its op-amp to the op-amp's schematic. The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). The other configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit b950d60, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench that instantiates the IP simulates the extraction of the whole drawn IP, novif_open, with the resonator loop and its three op-amps and four banks, the bias block, the reference, the seven buffers, and the top level's rails, routes and fill (`signoff extract signoff/novif.toml novif_open` writes it to `build/extracted/`). The rows that the locked limits hold on the loop or the reference are judged through their twins on novif_open, with the same figures and limits (see The whole IP below), and the locked rows themselves are pending, so the run ends `SIGNOFF OPEN`. The startup row runs the bias block alone and the bank rows one schematic bank alone, on their schematics, and the model row fits its op-amp to the op-amp's schematic. Schematic simulations of the whole IP include `benches/wireload.inc`, the drawn loop's wiring capacitance on the schematic's nets (`make wireload` writes it from the loop's extraction), and on that schematic Q at typical is 13.73 at the typical code and 13.64 after trim to code 33, against the specification's 13 to 15 (`signoff run signoff/novif_schematic.toml` at commit 5cd3203). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). The other configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -247,10 +247,11 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 | `make picture` | the pictures of the drawn loop and of the drawn IP, copied into `doc/` |
 | `make antenna` | Magic's antennacheck on every drawn block, failing on any violation; logs under `build/antenna` |
 | `make trim-cell`, `make trim-check` | write `cells/novif_trim.spice` from its generator, or fail when the committed cell differs from what the generator writes |
+| `make wireload`, `make wireload-check` | write `benches/wireload.inc` from the drawn loop's extraction, or fail when the committed wire loads differ from what the layout gives |
 | `make extract` | each drawn block's extraction at `build/extracted/{block}.spice` (loop, buffer, bias, reference), the netlists that the benches simulate |
 | `make core` | `make gds`, then `signoff run signoff/novif_loop.toml` |
 | `make supplies` | each op-amp's and the follower's vdd and vss at rest at tt on the whole IP extracted with wire resistance, recorded |
-| `make test` | the measurement tests, the trim-cell check, the antenna check, then `signoff run` on each configuration |
+| `make test` | the measurement tests, the trim-cell and wire-load checks, the antenna check, then `signoff run` on each configuration |
 
 The results of each target are in `build/`, one folder per target, with each run's deck and log.
 
@@ -284,11 +285,11 @@ The tile is finished: its own fill is tied to vss through the substrate, and no 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `novif_trim.spice` is typed out by `novif_trim.py` beside it (`make trim-cell`) |
-| `benches/` | ngspice decks of the benches, and their shared fixture |
+| `benches/` | ngspice decks of the benches, their shared fixture, and the wire loads of the drawn loop that schematic simulations include, typed out by `novif/wireload.py` |
 | `novif/` | measurement code (numpy and scipy), the post scripts, the command benches (trim, wake, model), the op-amp and pole fits, the record writers, the datasheet generator and the plain-ngspice model check |
 | `model/` | the Verilog-A biquad |
 | `layout/` | the kit module `sky130.py`, one layout script per drawn block, the top level `novif_open.py` and the IP with its LEF writer `novif.py` |
 | `tests/` | tests of the measurement code, their hand-written input cases, and the planted faults |
-| `signoff/` | the locked limits, the five sign-off configurations (the filter, the drawn loop with the buffer, the bias and the reference each alone, and the whole IP) and the pending list |
+| `signoff/` | the locked limits, the six sign-off configurations (the filter, the whole IP on its schematic, the drawn loop with the buffer, the bias and the reference each alone, and the whole IP) and the pending list |
 | `records/`, `crossings/` | configurations outside CI for the records and the crossing corners, each including `signoff/novif.toml`, and the whole IP with wire resistance for `make supplies` |
 | `doc/` | the design review table, the record of design failures, the records of runs outside CI and the plots |
