@@ -108,10 +108,7 @@ def limits(config):
     # A project row named after a locked one with _whole is its twin on the whole IP, which stands in its place
     twins = {row.get("name"): row for row in settings.get("spec", [])}
     rows = {}
-    for row in locked.get("spec", []):
-        for key in ("name", "figure", "about"):
-            if key not in row:
-                raise MeasureError(f"{source}: a [[spec]] row has no {key}")
+    for row in spec_rows(locked, source):
         twin = twins.pop(f"{row['name']}_whole", None)
         if twin is not None:
             same = {key: value for key, value in row.items() if key not in ("name", "cell", "about")}
@@ -126,15 +123,19 @@ def limits(config):
     return source, corners, rows
 
 
-def own_rows(config):
-    """Specification rows of a configuration that holds its own limits."""
-    path = ROOT / config
-    rows = {}
-    for row in load_toml(path).get("spec", []):
+def spec_rows(settings, path):
+    """The [[spec]] rows of a configuration or limits file, each with its name, figure and about."""
+    for row in settings.get("spec", []):
         for key in ("name", "figure", "about"):
             if key not in row:
                 raise MeasureError(f"{path}: a [[spec]] row has no {key}")
-        rows[row["name"]] = row
+    return settings.get("spec", [])
+
+
+def own_rows(config):
+    """Specification rows of a configuration that holds its own limits."""
+    path = ROOT / config
+    rows = {row["name"]: row for row in spec_rows(load_toml(path), path)}
     if not rows:
         raise MeasureError(f"{path}: no [[spec]] rows")
     return rows
@@ -204,6 +205,19 @@ def cells(folder):
     return found
 
 
+def wire_loads(folder):
+    """The wire-load netlist that a schematic run included, from its deck or its command's header."""
+    decks = [Path(folder) / name for name in ("run.sp", "header.spice") if (Path(folder) / name).is_file()]
+    if not decks:
+        raise MeasureError(f"{folder}: no run.sp or header.spice")
+    for deck in decks:
+        found = re.search(r'(?m)^\.include\s+"?([^"\s]*wireload\.inc)"?', deck.read_text())
+        if found:
+            path = Path(found[1])
+            return os.path.relpath(path, ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else found[1]
+    return None
+
+
 # the IP's blocks, which the top-level schematic joins
 BLOCKS = ("novif_loop", "novif_bias", "novif_vref", "novif_buf")
 
@@ -221,30 +235,10 @@ def netlist(folder):
     extracted = [name for name, drawn in found.items() if drawn]
     if extracted:
         return f"extracted ({', '.join(extracted)})"
-    return f"schematic ({', '.join(found)})"
-
-
-def wire_loads(folder):
-    """The wire-load netlist that a schematic run included, from its deck or its command's header."""
-    decks = [Path(folder) / name for name in ("run.sp", "header.spice") if (Path(folder) / name).is_file()]
-    if not decks:
-        raise MeasureError(f"{folder}: no run.sp or header.spice")
-    for deck in decks:
-        found = re.search(r'(?m)^\.include\s+"?([^"\s]*wireload\.inc)"?', deck.read_text())
-        if found:
-            path = Path(found[1])
-            return os.path.relpath(path, ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else found[1]
-    return None
-
-
-def schematic_label(folder):
-    """The netlist of a run on the whole IP's schematic, naming its wire loads."""
-    found = cells(folder)
-    extracted = [name for name, drawn in found.items() if drawn]
-    if extracted:
-        raise MeasureError(f"{folder}: the schematic run holds extracted cells ({', '.join(extracted)})")
     loads = wire_loads(folder)
-    return f"schematic, wire loads of `{loads}`" if loads else "schematic, no wire loads"
+    if loads:
+        return f"schematic with the wire loads of `{loads}`"
+    return f"schematic ({', '.join(found)})"
 
 
 def schematic_rows(run):
@@ -256,13 +250,7 @@ def schematic_rows(run):
         raise MeasureError(f"{report_path}: verdict {verdict!r} is none of {', '.join(VERDICTS)}")
     values = read_values(run / "spec" / "values.csv", rows)
     status = read_status(run / "spec" / "table.md", rows)
-    labels = {}
-    for name, row in rows.items():
-        bench = row["figure"].split(".")[0]
-        folders = [run / "spec" / bench / where.replace(" ", "_") for where in values.get(name, {})]
-        found = sorted({schematic_label(folder) for folder in folders})
-        if found:
-            labels[name] = " / ".join(found)
+    labels = {name: row_netlist(run, row, values.get(name, {})) for name, row in rows.items()}
     return verdict, rows, values, status, labels
 
 

@@ -67,7 +67,7 @@ def opamp(folder):
     found = re.search(r"(?m)^\.param rl=(\S+) cl=(\S+)$", body)
     if not found:
         raise MeasureError(f"{spice.BENCHES / 'model_opamp.sp'}: no .param rl= cl= line for the load")
-    resistance, capacitance = (spice_number(word) for word in found.groups())
+    resistance, capacitance = (spice.number(word) for word in found.groups())
     spice.run(body, folder, "NOVIF op-amp for the model fit")
     fitted = opampfit.read(folder / "model_gain.txt", folder / "model_zout.txt", resistance, capacitance)
 
@@ -81,14 +81,6 @@ def opamp(folder):
         if not fitted[name] > 0:
             raise MeasureError(f"{path}: input capacitance {fitted[name]:.3g} F is not positive")
     return fitted
-
-
-def spice_number(word):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", word.lower())
-    if not found:
-        raise MeasureError(f"not a SPICE number: {word}")
-    return float(found[1]) * scale.get(found[2], 1.0)
 
 
 # Passives
@@ -199,7 +191,7 @@ def wiring(netlist, trim_code):
         if first == second:
             continue
         pair = tuple(sorted((first, second), key=lambda node: (node is None, node)))
-        value = spice_number(words[3])
+        value = spice.number(words[3])
         if pair in WIRING:
             added[WIRING[pair]] += value
             continue

@@ -14,6 +14,15 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small
                      r"[Uu]nknown parameter|[Uu]nrecognized parameter", re.M)
 
 
+def number(word):
+    """A SPICE number with its scale suffix, such as 2.2p or 1meg."""
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", word.lower())
+    if not found:
+        raise MeasureError(f"not a SPICE number: {word}")
+    return float(found[1]) * scale.get(found[2], 1.0)
+
+
 def run_folder():
     """The folder of this run, which signoff names in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR")

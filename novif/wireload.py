@@ -5,6 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from novif import spice
 from novif.measure import MeasureError
 from novif.spice import ROOT
 
@@ -37,10 +38,15 @@ class Subcircuit:
         self.instances = {}
 
 
-def element_nodes(fields):
-    """The nodes of an element line: every field before the model or subcircuit and its parameters."""
+def element(fields):
+    """The nodes of an element line and the model or subcircuit that follows them, before any parameter."""
     end = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
-    return fields[1:end - 1]
+    return fields[1:end - 1], fields[end - 1]
+
+
+def scope(level):
+    """The flattened prefix of the nets inside the subcircuit at this level of PATH."""
+    return ".".join(step for step, _ in PATH[:level + 1])
 
 
 def subcircuits(paths):
@@ -60,11 +66,10 @@ def subcircuits(paths):
             elif keyword == ".ends":
                 current = None
             elif current and keyword[0] in "xd":
-                nodes = element_nodes(fields)
+                nodes, model = element(fields)
                 current.nets.update(nodes)
                 if keyword[0] == "x":
-                    end = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
-                    current.instances[fields[0]] = (fields[end - 1], nodes)
+                    current.instances[fields[0]] = (model, nodes)
     return found
 
 
@@ -97,7 +102,7 @@ class Hierarchy:
         if net not in cell.nets:
             raise MeasureError(f"{name} has no net {net}")
         if net not in cell.ports:
-            return ".".join(step for step, _ in PATH[:level + 1]) + "." + net
+            return f"{scope(level)}.{net}"
         if level == 0:
             return self.top[net]
         parent, placed = self.cells[PATH[level - 1][1]], PATH[level][0]
@@ -119,7 +124,7 @@ class Hierarchy:
             if net in cell.ports:
                 return self.up(len(PATH) - 1, nodes[cell.ports.index(net)])
             if net in cell.nets:
-                return ".".join(step for step, _ in PATH) + f".{instance}.{net}"
+                return f"{scope(len(PATH) - 1)}.{instance}.{net}"
         if UNLABELLED.match(extracted):
             return None
         raise MeasureError(f"extracted net {extracted} is on no net of the schematic")
@@ -136,8 +141,8 @@ def wiring(path):
             continue
         fields = line.split()
         try:
-            value = float(fields[3])
-        except (IndexError, ValueError):
+            value = spice.number(fields[3])
+        except (IndexError, ValueError, MeasureError):
             raise MeasureError(f"{path}:{number}: unreadable capacitor: {line}") from None
         if not value > 0:
             raise MeasureError(f"{path}:{number}: capacitance {fields[3]} is not positive")

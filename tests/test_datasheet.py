@@ -58,22 +58,22 @@ def schematic_folder(tmp_path, deck, extracted=False):
 
 def test_schematic_run_names_its_wire_loads(tmp_path):
     deck = f'* run\n.include "{datasheet.ROOT}/benches/wireload.inc"\n.include cells.spice\n'
-    label = datasheet.schematic_label(schematic_folder(tmp_path, deck))
-    assert label == "schematic, wire loads of `benches/wireload.inc`"
+    label = datasheet.netlist(schematic_folder(tmp_path, deck))
+    assert label == "schematic with the wire loads of `benches/wireload.inc`"
 
 
-def test_schematic_run_without_wire_loads_says_so(tmp_path):
-    label = datasheet.schematic_label(schematic_folder(tmp_path, "* run\n.include cells.spice\n"))
-    assert label == "schematic, no wire loads"
+def test_schematic_run_without_wire_loads_lists_its_cells(tmp_path):
+    label = datasheet.netlist(schematic_folder(tmp_path, "* run\n.include cells.spice\n"))
+    assert label == "schematic (novif_loop)"
 
 
-def test_schematic_run_on_an_extracted_cell_fails(tmp_path):
-    with pytest.raises(MeasureError, match=r"extracted cells \(novif_loop\)"):
-        datasheet.schematic_label(schematic_folder(tmp_path, "* run\n", extracted=True))
+def test_extracted_run_is_not_called_a_schematic(tmp_path):
+    deck = f'* run\n.include "{datasheet.ROOT}/benches/wireload.inc"\n'
+    assert datasheet.netlist(schematic_folder(tmp_path, deck, extracted=True)) == "extracted blocks"
 
 
 def test_schematic_run_without_a_deck_fails(tmp_path):
     folder = schematic_folder(tmp_path, "* run\n")
     (folder / "run.sp").unlink()
     with pytest.raises(MeasureError, match="no run.sp or header.spice"):
-        datasheet.schematic_label(folder)
+        datasheet.netlist(folder)
