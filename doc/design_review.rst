@@ -491,7 +491,7 @@ A reviewer who had not worked on the drawing read the specification, the plan an
      - The datasheet is written again from the run on the whole extraction, and no document cites the removed record.
      - ``make datasheet``.
    * - S1
-     - Q at typical on the schematic read 12.2, under 13, with no wire loads.
+     - Q at typical on the schematic read 12.2, under 13, with no wire loads (commit 06c9a55).
      - minor
      - Schematic simulations include ``benches/wireload.inc``, the drawn loop's wiring.
      - ``signoff/novif_schematic.toml``; ``make wireload-check``.

@@ -187,4 +187,4 @@ The waffle-drop layers, which tell a chip's fill generator to leave an area alon
 Q at typical under 13 on the schematic
 --------------------------------------
 
-The schematic of the whole IP gave Q 12.225 at the typical code and 12.699 after trim (code 19) at tt, under the specification's 13 to 15 on the schematic (``signoff run signoff/novif_schematic.toml`` at commit 06c9a55), while the whole extraction gives 14.13. R_3 and its legs were set on the drawn loop, so they balance the wiring of the summing nodes, which the schematic did not carry. No row measured Q on a schematic, so nothing reported it. Schematic simulations now include ``benches/wireload.inc``, every wiring capacitance of the drawn loop's extraction between two nets of the schematic, written by ``novif/wireload.py``. With it Q is 13.728 at code 34 and 13.637 after trim to code 33 (the same command at commit 5cd3203), so neither the circuit nor the layout changed. Lumping s1, s2 and s3 alone to vss gave 13.27, and lumping each pair of nets under 2, 5, 10 or 20 fF to vss instead of keeping it between them gave 13.88 to 14.62, so the file keeps every capacitance between the nets where it was extracted (ac runs at tt on trial copies, not kept). The extracted loop in place of the schematic loop gives 14.118, and that remaining difference, which lies in the devices as extracted, was not separated.
+The schematic of the whole IP gave Q 12.225 at the typical code and 12.699 after trim (code 19) at tt, under the specification's 13 to 15 on the schematic (``signoff run signoff/novif_schematic.toml`` at commit 06c9a55), while the whole extraction gives 14.13 (``signoff run signoff/novif.toml`` at commit 5cd3203). R_3 and its legs were set on the drawn loop, so they balance the wiring of the summing nodes, which the schematic did not carry. No row measured Q on a schematic, so nothing reported it. Schematic simulations now include ``benches/wireload.inc``, every wiring capacitance of the drawn loop's extraction between two nets of the schematic, written by ``novif/wireload.py``. With it Q is 13.728 at code 34 and 13.637 after trim to code 33 (the same command at commit 5cd3203), so neither the circuit nor the layout changed. Lumping s1, s2 and s3 alone to vss gave 13.27, and lumping each pair of nets under 2, 5, 10 or 20 fF to vss instead of keeping it between them gave 13.88 to 14.62, so the file keeps every capacitance between the nets where it was extracted (ac runs at tt on trial copies, not kept). The loop's own extraction in place of the schematic loop gives 14.118 (one ngspice run at tt of the schematic ac deck without wire loads, with that subcircuit swapped, not kept), and that remaining difference, which lies in the devices as extracted, was not separated.

@@ -26,7 +26,7 @@ R_3 raises the noise gain of A3 by what the trim switches, the plate tracks and 
 
 ## Results
 
-The figures below come from `signoff run signoff/novif.toml` at commit b950d60, the run that the datasheet is written from (`make test` and CI repeat it), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench that instantiates the IP simulates the extraction of the whole drawn IP, novif_open, with the resonator loop and its three op-amps and four banks, the bias block, the reference, the seven buffers, and the top level's rails, routes and fill (`signoff extract signoff/novif.toml novif_open` writes it to `build/extracted/`). The rows that the locked limits hold on the loop or the reference are judged through their twins on novif_open, with the same figures and limits (see The whole IP below), and the locked rows themselves are pending, so the run ends `SIGNOFF OPEN`. The startup row runs the bias block alone and the bank rows one schematic bank alone, on their schematics, and the model row fits its op-amp to the op-amp's schematic. Schematic simulations of the whole IP include `benches/wireload.inc`, the drawn loop's wiring capacitance on the schematic's nets (`make wireload` writes it from the loop's extraction), and on that schematic Q at typical is 13.73 at the typical code and 13.64 after trim to code 33, against the specification's 13 to 15 (`signoff run signoff/novif_schematic.toml` at commit 5cd3203). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). The other configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
+The figures below come from `signoff run signoff/novif.toml` at commit b950d60 (`make test` and CI repeat it). The datasheet is written from the same command at commit 5cd3203, which gave the same figures to the digits shown, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). Every bench that instantiates the IP simulates the extraction of the whole drawn IP, novif_open, with the resonator loop and its three op-amps and four banks, the bias block, the reference, the seven buffers, and the top level's rails, routes and fill (`signoff extract signoff/novif.toml novif_open` writes it to `build/extracted/`). The rows that the locked limits hold on the loop or the reference are judged through their twins on novif_open, with the same figures and limits (see The whole IP below), and the locked rows themselves are pending, so the run ends `SIGNOFF OPEN`. The startup row runs the bias block alone and the bank rows one schematic bank alone, on their schematics, and the model row fits its op-amp to the op-amp's schematic. Schematic simulations of the whole IP include `benches/wireload.inc`, the drawn loop's wiring capacitance on the schematic's nets (`make wireload` writes it from the loop's extraction), and on that schematic Q at typical is 13.73 at the typical code and 13.64 after trim to code 33, against the specification's 13 to 15 (`signoff run signoff/novif_schematic.toml` at commit 5cd3203). The trim and wake benches search the code at each corner, the model bench compares at the code that the model trims to, and the other benches run at the typical code 34 (the range bit and trim1, 18 units). The other configurations end `SIGNOFF PASS`, and the items that the project still holds open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
